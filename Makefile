@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile                       Thesk netlists, co-simulation and checks
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
+DECKS    := offset supply powerdown cmfb startup
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists decks check test clean
+
+all: netlists decks
+
+netlists: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Testbench decks
+# ----------------------------------------------------------------------------
+# The committed decks in benches/ are compared with these by signoff.
+decks: $(patsubst %,$(BUILD)/decks/%.sp,$(DECKS))
+
+$(BUILD)/decks/%.sp: benches/make_decks.tcl benches/testbench.tcl
+	@mkdir -p $(BUILD)/decks
+	tclsh benches/make_decks.tcl $(BUILD)/decks
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+check: all
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test:
+	tclsh tests/all.tcl
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+# xschem writes the top level as a commented subcircuit, and its batch exit
+# code is not reliable, so the netlist is judged by its content.
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/netlist/raw $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	  -o $(BUILD)/netlist/raw $< > $(BUILD)/netlist/raw/$*.log 2>&1 || true
+	@grep -q '^\*\*\.subckt $* ' $(BUILD)/netlist/raw/$*.spice || \
+	  { echo "xschem wrote no subcircuit for $*"; cat $(BUILD)/netlist/raw/$*.log; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/netlist/raw/$*.spice > $@
+
+clean:
+	rm -rf $(BUILD)
+
+-include rtl/rules.mk

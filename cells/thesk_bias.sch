@@ -1,0 +1,362 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================================
+thesk_bias.sch                 Constant-gm bias with start-up
+============================================================================} -720 -1000 0 0 0.3 0.3 {font=monospace}
+T {Resistor unit is res_high_po W=1 L=20 (6.9 kOhm at 27 C, tt).
+The gm degeneration repeats the same unit, so Gm tracks 1/R.} -720 -860 0 0 0.25 0.25 {}
+T {rst is left unconnected. The start-up does not need it,
+and the outputs are not raised above nominal while rst is high.} 800 -860 0 0 0.25 0.25 {}
+T {x is precharged during power-down and cleared by MN8 once vbn rises.
+The start-up path then carries no current. CX lifts x during a supply
+ramp as a backup, because PD high during the ramp is what arms the kick.} 1600 -580 0 0 0.2 0.2 {}
+
+C {iopin.sym} -700 -760 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -730 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -690 0 0 {name=p3 lab=pd}
+C {ipin.sym} -700 -660 0 0 {name=p4 lab=pdb}
+C {ipin.sym} -700 -630 0 0 {name=p5 lab=rst}
+C {opin.sym} -700 -590 0 0 {name=p6 lab=ib0}
+C {opin.sym} -700 -560 0 0 {name=p7 lab=ib1}
+C {opin.sym} -700 -530 0 0 {name=p8 lab=ib2}
+C {opin.sym} -700 -500 0 0 {name=p9 lab=ib3}
+C {opin.sym} -700 -470 0 0 {name=p10 lab=ib4}
+C {opin.sym} -700 -440 0 0 {name=p11 lab=ib5}
+
+T {Beta multiplier} -20 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=vbn}
+T {W/L 4/4, Vsg 0.8 V at 2.5 uA} 110 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN1 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=vbn}
+C {lab_pin.sym} 20 -230 0 1 {name=l6 lab=vbn}
+C {lab_pin.sym} 20 -200 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
+T {W/L 4/2, moderate inversion} 110 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MP2 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -400 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 420 -430 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 420 -400 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 -370 0 1 {name=l12 lab=vbp}
+T {W/L 4/4, diode of the mirror} 510 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MN2 L=2 W=32 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 420 -230 0 1 {name=l14 lab=vbp}
+C {lab_pin.sym} 420 -200 0 1 {name=l15 lab=vss}
+N 420 -170 420 -130 {lab=rs}
+C {lab_pin.sym} 420 -170 0 1 {name=l200 lab=rs}
+T {8 fingers of MN1, ratio K = 8} 510 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 420 -100 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -100 0 0 {name=l16 lab=vss}
+N 420 -70 420 -30 {}
+C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R2 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 0 0 0 {name=l17 lab=vss}
+N 420 30 420 70 {}
+C {sky130_fd_pr/res_high_po.sym} 420 100 0 0 {name=R3 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 100 0 0 {name=l18 lab=vss}
+N 420 130 420 170 {}
+C {sky130_fd_pr/res_high_po.sym} 420 200 0 0 {name=R4 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 200 0 0 {name=l19 lab=vss}
+N 420 230 420 270 {}
+C {sky130_fd_pr/res_high_po.sym} 420 300 0 0 {name=R5 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 300 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 420 330 0 1 {name=l21 lab=vss}
+T {5 units, 34 kOhm, 2.5 uA at tt} 510 80 0 0 0.2 0.2 {}
+
+T {Output reference} 780 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MP3 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -400 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} 820 -430 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 820 -400 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 820 -370 0 1 {name=l25 lab=vbo}
+T {W/L 4/4, 1:1 copy} 910 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN3 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l26 lab=vcn}
+C {lab_pin.sym} 820 -230 0 1 {name=l27 lab=vbo}
+C {lab_pin.sym} 820 -200 0 1 {name=l28 lab=vss}
+N 820 -170 820 -90 {lab=nr}
+C {lab_pin.sym} 820 -170 0 1 {name=l201 lab=nr}
+T {W/L 4/1, same as output cascodes} 910 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MN4 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -60 0 0 {name=l29 lab=vbo}
+C {lab_pin.sym} 820 -60 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=vss}
+T {W/L 4/4, same as output sinks} 910 -100 0 0 0.2 0.2 {}
+
+T {Cascode gate} 1180 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MP4 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 -400 0 0 {name=l32 lab=vbp}
+C {lab_pin.sym} 1220 -430 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1220 -400 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1220 -370 0 1 {name=l35 lab=vcn}
+T {W/L 4/4, 1:1 copy} 1310 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MN5 L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -200 0 0 {name=l36 lab=vcn}
+C {lab_pin.sym} 1220 -230 0 1 {name=l37 lab=vcn}
+C {lab_pin.sym} 1220 -200 0 1 {name=l38 lab=vss}
+N 1220 -170 1220 -130 {lab=c1}
+C {lab_pin.sym} 1220 -170 0 1 {name=l202 lab=c1}
+T {W/L 1/1, quarter width adds 60 mV} 1310 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1220 -100 0 0 {name=R6 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -100 0 0 {name=l39 lab=vss}
+N 1220 -70 1220 -30 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 0 0 0 {name=R7 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 0 0 0 {name=l40 lab=vss}
+N 1220 30 1220 70 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=R8 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 100 0 0 {name=l41 lab=vss}
+N 1220 130 1220 170 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 200 0 0 {name=R9 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 200 0 0 {name=l42 lab=vss}
+N 1220 230 1220 270 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=R10 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 300 0 0 {name=l43 lab=vss}
+N 1220 330 1220 370 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 400 0 0 {name=R11 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 400 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=vss}
+T {6 units, sink Vds near 0.18 V} 1310 80 0 0 0.2 0.2 {}
+
+T {Start-up} 1580 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MP5 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -400 0 0 {name=l46 lab=pdb}
+C {lab_pin.sym} 1620 -430 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1620 -400 0 1 {name=l48 lab=vdd}
+N 1620 -370 1620 -230 {lab=x}
+C {lab_pin.sym} 1620 -370 0 1 {name=l203 lab=x}
+T {minimum size, precharges x} 1710 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MN8 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -200 0 0 {name=l49 lab=vbn}
+C {lab_pin.sym} 1620 -200 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1620 -170 0 1 {name=l51 lab=vss}
+T {W/L 1/0.5, clears x within 0.1 us} 1710 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -60 0 0 {name=CX model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -90 0 1 {name=l220 lab=x}
+C {lab_pin.sym} 1600 -30 0 1 {name=l221 lab=vdd}
+T {27 fF, about the gate load on x} 1710 -80 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MN6 L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -400 0 0 {name=l52 lab=x}
+C {lab_pin.sym} 2120 -430 0 1 {name=l53 lab=vbp}
+C {lab_pin.sym} 2120 -400 0 1 {name=l54 lab=vss}
+N 2120 -370 2120 -230 {lab=kick}
+C {lab_pin.sym} 2120 -370 0 1 {name=l204 lab=kick}
+T {W/L 0.42/8, overshoot under 40 %} 2210 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=MN7 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -200 0 0 {name=l55 lab=pdb}
+C {lab_pin.sym} 2120 -200 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 2120 -170 0 1 {name=l57 lab=vss}
+T {minimum size, opens in power-down} 2210 -240 0 0 0.2 0.2 {}
+
+T {Power-down clamps} 2580 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MP6 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -400 0 0 {name=l58 lab=pdb}
+C {lab_pin.sym} 2620 -430 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2620 -400 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 2620 -370 0 1 {name=l61 lab=vbp}
+T {W/L 1/0.5, standard Vth for low leakage} 2710 -440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MN9 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -200 0 0 {name=l62 lab=pd}
+C {lab_pin.sym} 2620 -230 0 1 {name=l63 lab=vbn}
+C {lab_pin.sym} 2620 -200 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 2620 -170 0 1 {name=l65 lab=vss}
+T {W/L 1/0.5 clamp} 2710 -240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -60 0 0 {name=MN10 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -60 0 0 {name=l66 lab=pd}
+C {lab_pin.sym} 2620 -90 0 1 {name=l67 lab=vbo}
+C {lab_pin.sym} 2620 -60 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2620 -30 0 1 {name=l69 lab=vss}
+T {W/L 1/0.5 clamp} 2710 -100 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 80 0 0 {name=MN11 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 80 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 2620 50 0 1 {name=l71 lab=vcn}
+C {lab_pin.sym} 2620 80 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2620 110 0 1 {name=l73 lab=vss}
+T {W/L 1/0.5 clamp} 2710 40 0 0 0.2 0.2 {}
+
+T {Outputs, 2.5 uA sinks} -20 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MN18 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 620 0 0 {name=l74 lab=vcn}
+C {lab_pin.sym} 20 590 0 1 {name=l75 lab=ib0}
+C {lab_pin.sym} 20 620 0 1 {name=l76 lab=vss}
+N 20 650 20 730 {lab=sink0}
+C {lab_pin.sym} 20 650 0 1 {name=l205 lab=sink0}
+T {W/L 4/1 cascode} 110 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=MN12 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 760 0 0 {name=l77 lab=vbo}
+C {lab_pin.sym} 20 760 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 20 790 0 1 {name=l79 lab=vss}
+T {W/L 4/4, copy of MN4} 110 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 620 0 0 {name=MN19 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 620 0 0 {name=l80 lab=vcn}
+C {lab_pin.sym} 420 590 0 1 {name=l81 lab=ib1}
+C {lab_pin.sym} 420 620 0 1 {name=l82 lab=vss}
+N 420 650 420 730 {lab=sink1}
+C {lab_pin.sym} 420 650 0 1 {name=l206 lab=sink1}
+T {W/L 4/1 cascode} 510 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 0 {name=MN13 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 760 0 0 {name=l83 lab=vbo}
+C {lab_pin.sym} 420 760 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 420 790 0 1 {name=l85 lab=vss}
+T {W/L 4/4, copy of MN4} 510 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 620 0 0 {name=MN20 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 620 0 0 {name=l86 lab=vcn}
+C {lab_pin.sym} 820 590 0 1 {name=l87 lab=ib2}
+C {lab_pin.sym} 820 620 0 1 {name=l88 lab=vss}
+N 820 650 820 730 {lab=sink2}
+C {lab_pin.sym} 820 650 0 1 {name=l207 lab=sink2}
+T {W/L 4/1 cascode} 910 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 760 0 0 {name=MN14 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 760 0 0 {name=l89 lab=vbo}
+C {lab_pin.sym} 820 760 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 820 790 0 1 {name=l91 lab=vss}
+T {W/L 4/4, copy of MN4} 910 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 620 0 0 {name=MN21 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 620 0 0 {name=l92 lab=vcn}
+C {lab_pin.sym} 1220 590 0 1 {name=l93 lab=ib3}
+C {lab_pin.sym} 1220 620 0 1 {name=l94 lab=vss}
+N 1220 650 1220 730 {lab=sink3}
+C {lab_pin.sym} 1220 650 0 1 {name=l208 lab=sink3}
+T {W/L 4/1 cascode} 1310 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 760 0 0 {name=MN15 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 760 0 0 {name=l95 lab=vbo}
+C {lab_pin.sym} 1220 760 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 1220 790 0 1 {name=l97 lab=vss}
+T {W/L 4/4, copy of MN4} 1310 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 620 0 0 {name=MN22 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 620 0 0 {name=l98 lab=vcn}
+C {lab_pin.sym} 1620 590 0 1 {name=l99 lab=ib4}
+C {lab_pin.sym} 1620 620 0 1 {name=l100 lab=vss}
+N 1620 650 1620 730 {lab=sink4}
+C {lab_pin.sym} 1620 650 0 1 {name=l209 lab=sink4}
+T {W/L 4/1 cascode} 1710 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 760 0 0 {name=MN16 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 760 0 0 {name=l101 lab=vbo}
+C {lab_pin.sym} 1620 760 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1620 790 0 1 {name=l103 lab=vss}
+T {W/L 4/4, copy of MN4} 1710 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 620 0 0 {name=MN23 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 620 0 0 {name=l104 lab=vcn}
+C {lab_pin.sym} 2020 590 0 1 {name=l105 lab=ib5}
+C {lab_pin.sym} 2020 620 0 1 {name=l106 lab=vss}
+N 2020 650 2020 730 {lab=sink5}
+C {lab_pin.sym} 2020 650 0 1 {name=l210 lab=sink5}
+T {W/L 4/1 cascode} 2110 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 760 0 0 {name=MN17 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 760 0 0 {name=l107 lab=vbo}
+C {lab_pin.sym} 2020 760 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 2020 790 0 1 {name=l109 lab=vss}
+T {W/L 4/4, copy of MN4} 2110 720 0 0 0.2 0.2 {}

@@ -1,0 +1,55 @@
+* ============================================================================
+* thesk_core.spice             Thesk biquad with bias and control buffers
+* ============================================================================
+
+.subckt thesk_core vdd vss inp inn outp outn vcm pd rst t0 t1 t2
+
+* ----------------------------------------------------------------------------
+* Control buffers
+* ----------------------------------------------------------------------------
+xpdinv  pd      vss vss vdd vdd pdb_buf sky130_fd_sc_hd__inv_2
+xpdbuf  pdb_buf vss vss vdd vdd pd_buf  sky130_fd_sc_hd__inv_2
+xrstinv rst     vss vss vdd vdd rstb_buf sky130_fd_sc_hd__inv_2
+xrstbuf rstb_buf vss vss vdd vdd rst_buf sky130_fd_sc_hd__inv_2
+xt0buf  t0      vss vss vdd vdd t0_buf  sky130_fd_sc_hd__buf_1
+xt1buf  t1      vss vss vdd vdd t1_buf  sky130_fd_sc_hd__buf_1
+xt2buf  t2      vss vss vdd vdd t2_buf  sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+xbias vdd vss pd_buf pdb_buf rst_buf ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cmfb_b
++ thesk_bias
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+* The feedback inputs are crossed (outn on inbp) for the negative loop sign.
+xinta vdd vss inp inn outn outp v1p v1n vcm cm_a cm_a
++ ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ thesk_integ_a
+xintb vdd vss v1p v1n outn outp outp outn vcm cm_b cm_b
++ ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ thesk_integ_b
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Routing between the integrators and out to the pins, from a floor plan
+* with the two integrators side by side; bias lines run the macro's width.
+cw_v1p   v1p       vss 60f
+cw_v1n   v1n       vss 60f
+cw_outp  outp      vss 80f
+cw_outn  outn      vss 80f
+cw_inp   inp       vss 30f
+cw_inn   inn       vss 30f
+cw_cma   cm_a      vss 20f
+cw_cmb   cm_b      vss 20f
+cw_ib1   ib_gm1    vss 40f
+cw_ib2   ib_gm2    vss 40f
+cw_ib4   ib_gm4    vss 40f
+cw_ib3   ib_gm3    vss 40f
+cw_ibca  ib_cmfb_a vss 40f
+cw_ibcb  ib_cmfb_b vss 40f
+
+.ends thesk_core
