@@ -62,7 +62,7 @@ C {lab_pin.sym} 440 -440 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 480 -410 0 1 {name=l18 lab=src_p}
 C {lab_pin.sym} 480 -470 0 1 {name=l19 lab=tail_p_mid}
 C {lab_pin.sym} 480 -440 0 1 {name=l20 lab=vdd}
-T {5 uA, 0.3 V saturation, 256 um2 for offset} 500 -400 0 0 0.2 0.2 {}
+T {5 uA at 0.24 V saturation, 256 um2 for offset} 500 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=8 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,88 @@
+=====================
+Thesk design review
+=====================
+
+1 Scope
+=======
+
+The plan was reviewed against the specification before design work started, and a second review added three cases later. Each finding below was worked through the plan with concrete numbers, and the fix went into the plan or the circuit. No limit was eased. The last column names the bench and row that shows the fix, or the pending key that stands for it while the part is not built.
+
+2 Findings of the first review
+==============================
+
+The table lists the failing case, its severity, the fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Noise budget built on the input pair, while the tails and loads refer 66 to 97 nV/rtHz each to the input against 13 nV/rtHz from the pair
+     - serious
+     - Current sources budgeted as the main term and run at the largest saturation voltage the headroom allows (0.24 V at tt)
+     - ``noise`` bench, rows noise_typical and noise_slow_hot, with the split in the README
+   * - Flicker from loads and tails sized for offset alone (170 um2 loads) gives 58 uVrms on its own
+     - serious
+     - Loads 480 um2 a side, tails 256 um2; pair sized for offset
+     - ``noise`` bench flicker shares, row flicker_corner (stretch)
+   * - lvt pair with its well at the sources leaves saturation at ff_hot and full scale
+     - serious
+     - Pair wells at VDD
+     - row thd at ff_hot (pending), crossing run (pending key crossings-outside-ci)
+   * - Constant-gm bias current rises 1.5 times at ff_hot and the loads run out of room at the V1 trough
+     - serious
+     - Load saturation voltage 0.24 V at tt
+     - rows thd and function at ff_hot (both pending), crossing run (pending)
+   * - Model cutoff ignores the fan-out, CMFB, switch and wiring capacitance at each node
+     - serious
+     - Bank fixed part set so that the node total is 20 pF at code 3 (13.5 pF fixed, 0.65 pF of the rest at tt); the model bench will measure the node totals in place
+     - ``ac`` bench at code 3, pending key model-thesk_va and row model_cutoff
+   * - A trim search inside a deck that starts with PD high linearises a powered-down filter
+     - serious
+     - ``tone``, ``ac``, ``noise`` and ``wakeup`` are Tcl command benches whose AC search runs with PD and RST low through kit buffers
+     - those four benches at every corner
+   * - READY rises before the output settles when gate lines recharge slowly
+     - serious
+     - Nodes held at vcm through power-down; READY checked against the band (see section 3, case 1)
+     - ``wakeup`` bench, rows wakeup and wakeup_settled_at_ready
+   * - PD seen only through the synchroniser misses short pulses and a stopped clock
+     - serious
+     - PD asserts RST and clears READY and the count asynchronously; only its release is synchronised
+     - ``wakeup`` bench second release after a 200 ns PD pulse; pending row sequencer_bench
+   * - Registers start at random after a supply ramp with PD low
+     - serious
+     - PD must be high while VDD ramps; every register is reset by PD
+     - ``startup`` bench ramp case; pending row sequencer_bench
+   * - The CMFB drives about 13 pF of load gates, capping the common-mode loop near 135 kHz
+     - serious
+     - Loads split into three fixed fingers on a bias line and one finger on cmc
+     - ``cmfb`` bench, row cmfb_phase_margin at codes 0 and 7
+
+3 Cases of the second review
+============================
+
+The three cases below held for the plan. Each is now covered by a row of the project's own configuration or of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A wake-up figure taken as the later of READY and the last exit from the 1 % band passes a READY that comes before settling
+     - serious
+     - wake_us is the time of READY, and the samples outside the 1 % band from READY to the end of each record are counted
+     - ``wakeup`` bench, row wakeup and own row wakeup_settled_at_ready
+   * - A fourfold fast-start bias current keeps every tail away from its final current past the 5 us start-up limit
+     - serious
+     - Fast start removed; gate lines sized to charge at the normal current, and the bias start-up path is off once running. The ``rst`` port of ``thesk_bias`` is kept for the fixed port list and is not connected inside
+     - ``startup`` bench with the sequencer driving RST and each tail compared with its current long after RST falls, row bias_startup
+   * - A trim search at each corner's own temperature hides cutoff drift that a static code cannot correct
+     - moderate
+     - The code is searched once per process corner at 27 C and 1.8 V and reused at the corner's own supply and temperature
+     - ``ac`` bench, row cutoff at every corner
