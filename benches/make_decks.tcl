@@ -34,34 +34,26 @@ print vos_mv
 "
 
 # ----------------------------------------------------------------------------
-# Supply current, running at code 3
+# Supply currents, averaged over the last 10 us of a transient
 # ----------------------------------------------------------------------------
-deck supply "Thesk supply current, running" "[tb::levels][tb::fixture \
-    -pd {pwl(0 {vdd} 1u {vdd} 1.005u 0)} \
-    -rst {pwl(0 {vdd} 6u {vdd} 6.005u 0)}]
+proc current_deck {name title figure stop pd rst} {
+    deck $name $title "[tb::levels][tb::fixture -pd $pd -rst $rst]
 .save i(vdd)
 .control
-tran 50n 60u
-meas tran idd avg i(vdd) from=50u to=60u
-let idd_ua = -1e6*idd
-print idd_ua
+tran 50n ${stop}u
+meas tran average avg i(vdd) from=[expr {$stop - 10}]u to=${stop}u
+let $figure = -1e6*average
+print $figure
 .endc
 "
+}
 
-# ----------------------------------------------------------------------------
-# Power-down current
-# ----------------------------------------------------------------------------
-# RST is held high as the sequencer holds it in power-down.
-deck powerdown "Thesk power-down current" "[tb::levels][tb::fixture \
-    -pd {{vdd}} -rst {{vdd}}]
-.save i(vdd)
-.control
-tran 50n 30u
-meas tran ipd avg i(vdd) from=20u to=30u
-let ipd_ua = -1e6*ipd
-print ipd_ua
-.endc
-"
+# running at code 3, after PD and RST are released
+current_deck supply "Thesk supply current, running" idd_ua 60 \
+    {pwl(0 {vdd} 1u {vdd} 1.005u 0)} {pwl(0 {vdd} 6u {vdd} 6.005u 0)}
+
+# RST is held high as the sequencer holds it in power-down
+current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}} {{vdd}}
 
 # ----------------------------------------------------------------------------
 # Common-mode loop gain of both integrators, codes 0 and 7

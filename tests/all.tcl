@@ -31,5 +31,5 @@ foreach file $files {
     }
 }
 
-puts "$::all::total tests, $::all::failed failed"
+puts "[expr {$::all::total - $::all::failed}] passed, $::all::failed failed"
 exit [expr {$::all::failed > 0 || $::all::total == 0}]
