@@ -22,7 +22,7 @@ The table lists the failing case, its severity, the fix and its coverage.
      - Covered by
    * - Noise budget built on the input pair, while the tails and loads refer 66 to 97 nV/rtHz each to the input against 13 nV/rtHz from the pair
      - serious
-     - Current sources budgeted as the main term and run at the largest saturation voltage the headroom allows (0.24 V at tt)
+     - Current sources budgeted as the main term and run at the largest saturation voltage the headroom allows (0.24 V in an operating point of thesk_gm at tt)
      - ``noise`` bench, rows noise_typical and noise_slow_hot, with the split in the README
    * - Flicker from loads and tails sized for offset alone (170 um2 loads) gives 58 uVrms on its own
      - serious
@@ -38,7 +38,7 @@ The table lists the failing case, its severity, the fix and its coverage.
      - rows thd and function at ff_hot (both pending), crossing run (pending)
    * - Model cutoff ignores the fan-out, CMFB, switch and wiring capacitance at each node
      - serious
-     - Bank fixed part set so that the node total is 20 pF at code 3 (13.5 pF fixed, 0.65 pF of the rest at tt); the model bench will measure the node totals in place
+     - Bank fixed part set so that the node total is 20 pF at code 3 (13.5 pF fixed; the trim search of the tt ``ac`` run puts the rest of the node at 0.65 pF); the model bench will measure the node totals in place
      - ``ac`` bench at code 3, pending key model-thesk_va and row model_cutoff
    * - A trim search inside a deck that starts with PD high linearises a powered-down filter
      - serious

@@ -20,7 +20,7 @@ Four transconductors and two integrators form a two-integrator loop. Each integr
  PD, CLK --> thesk_seq --> RST, READY       TRIM[2:0] --> capacitor banks
 ```
 
-Each transconductor is a pfet_01v8_lvt pair in weak inversion with its well at VDD, split PMOS tails and seven 15.6 kOhm res_high_po units between the sources, giving 12.6 uS. The NMOS loads are stacked long-channel devices split into three fixed fingers and one finger driven by the common-mode feedback. The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+Each transconductor is a pfet_01v8_lvt pair in weak inversion with its well at VDD, split PMOS tails and seven 15.6 kOhm res_high_po units between the sources, which gave 12.62 uS in an AC run of the cell alone at tt with its outputs held at 0.6 V. The NMOS loads are stacked long-channel devices split into three fixed fingers and one finger driven by the common-mode feedback. The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction (0.734 in the filter, section 2).
 
 The leaf cells are listed below.
 
@@ -69,7 +69,7 @@ The noise bench runs `.noise` on the whole filter with per-device output and pas
 | PMOS tails, flicker                           | 2.8 %                      |
 | Input pairs, thermal and flicker              | 2.6 %                      |
 
-The input pairs are under 3 %, so they are sized for offset alone, and the loads and tails run at the largest saturation voltage that the headroom allows (0.24 V at tt). gm1 and gm2 carry three quarters of the total, because gm3 and gm4 are suppressed in the passband by the first integrator.
+The input pairs are under 3 %, so they are sized for offset alone, and the loads and tails run at the largest saturation voltage that the headroom allows (0.24 V at tt in an operating point of the cell alone). gm1 and gm2 carry three quarters of the total, because gm3 and gm4 are suppressed in the passband by the first integrator.
 
 ## 4 Building and checking
 
