@@ -7,7 +7,7 @@ E {}
 T {============================================================================
 thesk_bias.sch                 Constant-gm bias with start-up
 ============================================================================} -720 -1000 0 0 0.3 0.3 {font=monospace}
-T {Resistor unit is res_high_po W=1 L=20 (6.9 kOhm at 27 C, tt).
+T {Resistor unit is res_high_po_1p41 L=28.65 (6.9 kOhm at 27 C, tt).
 The gm degeneration repeats the same unit, so Gm tracks 1/R.} -720 -860 0 0 0.25 0.25 {}
 T {rst is left unconnected. The start-up does not need it,
 and the outputs are not raised above nominal while rst is high.} 800 -860 0 0 0.25 0.25 {}
@@ -69,19 +69,19 @@ N 420 -170 420 -130 {lab=rs}
 C {lab_pin.sym} 420 -170 0 1 {name=l200 lab=rs}
 T {8 fingers of MN1, ratio K = 8} 510 -240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 420 -100 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 -100 0 0 {name=R1 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -100 0 0 {name=l16 lab=vss}
 N 420 -70 420 -30 {}
-C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R2 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 0 0 0 {name=R2 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 0 0 0 {name=l17 lab=vss}
 N 420 30 420 70 {}
-C {sky130_fd_pr/res_high_po.sym} 420 100 0 0 {name=R3 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 100 0 0 {name=l18 lab=vss}
 N 420 130 420 170 {}
-C {sky130_fd_pr/res_high_po.sym} 420 200 0 0 {name=R4 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 200 0 0 {name=R4 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 200 0 0 {name=l19 lab=vss}
 N 420 230 420 270 {}
-C {sky130_fd_pr/res_high_po.sym} 420 300 0 0 {name=R5 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 300 0 0 {name=R5 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 300 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 420 330 0 1 {name=l21 lab=vss}
 T {5 units, 34 kOhm, 2.5 uA at tt} 510 80 0 0 0.2 0.2 {}
@@ -139,22 +139,22 @@ N 1220 -170 1220 -130 {lab=c1}
 C {lab_pin.sym} 1220 -170 0 1 {name=l202 lab=c1}
 T {W/L 1/1, quarter width adds 60 mV} 1310 -240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1220 -100 0 0 {name=R6 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 -100 0 0 {name=R6 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -100 0 0 {name=l39 lab=vss}
 N 1220 -70 1220 -30 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 0 0 0 {name=R7 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 0 0 0 {name=R7 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 0 0 0 {name=l40 lab=vss}
 N 1220 30 1220 70 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=R8 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 100 0 0 {name=R8 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 100 0 0 {name=l41 lab=vss}
 N 1220 130 1220 170 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 200 0 0 {name=R9 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 200 0 0 {name=R9 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 200 0 0 {name=l42 lab=vss}
 N 1220 230 1220 270 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=R10 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 300 0 0 {name=R10 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 300 0 0 {name=l43 lab=vss}
 N 1220 330 1220 370 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 400 0 0 {name=R11 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 400 0 0 {name=R11 L=28.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 400 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=vss}
 T {6 units, sink Vds near 0.18 V} 1310 80 0 0 0.2 0.2 {}

@@ -99,35 +99,35 @@ C {lab_pin.sym} 880 -270 0 1 {name=l35 lab=src_n}
 C {lab_pin.sym} 880 -240 0 1 {name=l36 lab=vdd}
 T {weak inversion, 320 um2 for offset and flicker} 500 -200 0 0 0.2 0.2 {}
 T {Degeneration, seven units} 1200 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 -520 0 0 {name=RS1 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1240 -520 0 0 {name=RS1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 -550 0 1 {name=l37 lab=src_p}
 C {lab_pin.sym} 1240 -490 0 1 {name=l38 lab=deg1}
 C {lab_pin.sym} 1220 -520 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 -520 0 0 {name=RS2 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1340 -520 0 0 {name=RS2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 -550 0 1 {name=l40 lab=deg1}
 C {lab_pin.sym} 1340 -490 0 1 {name=l41 lab=deg2}
 C {lab_pin.sym} 1320 -520 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -520 0 0 {name=RS3 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 -520 0 0 {name=RS3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -550 0 1 {name=l43 lab=deg2}
 C {lab_pin.sym} 1440 -490 0 1 {name=l44 lab=deg3}
 C {lab_pin.sym} 1420 -520 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1540 -520 0 0 {name=RS4 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 -520 0 0 {name=RS4 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1540 -550 0 1 {name=l46 lab=deg3}
 C {lab_pin.sym} 1540 -490 0 1 {name=l47 lab=deg4}
 C {lab_pin.sym} 1520 -520 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1640 -520 0 0 {name=RS5 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 -520 0 0 {name=RS5 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 -550 0 1 {name=l49 lab=deg4}
 C {lab_pin.sym} 1640 -490 0 1 {name=l50 lab=deg5}
 C {lab_pin.sym} 1620 -520 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1740 -520 0 0 {name=RS6 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1740 -520 0 0 {name=RS6 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 -550 0 1 {name=l52 lab=deg5}
 C {lab_pin.sym} 1740 -490 0 1 {name=l53 lab=deg6}
 C {lab_pin.sym} 1720 -520 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1840 -520 0 0 {name=RS7 W=1 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1840 -520 0 0 {name=RS7 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1840 -550 0 1 {name=l55 lab=deg6}
 C {lab_pin.sym} 1840 -490 0 1 {name=l56 lab=src_n}
 C {lab_pin.sym} 1820 -520 0 0 {name=l57 lab=vss}
-T {7 x 15.6 kOhm, sets Gm with the pair's 2/gm} 1240 -450 0 0 0.2 0.2 {}
+T {7 x 15.6 kOhm at W 1.41, sets Gm with the pair's 2/gm} 1240 -450 0 0 0.2 0.2 {}
 T {Load bias} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -40 0 0 {name=MBLA L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
