@@ -262,6 +262,35 @@ test corner-squared {squared densities give the same split} -body {
     expr {[split_case corner_squared] eq [split_case corner]}
 } -result 1
 
+# Rows must come largest share first. The expected order is built from the
+# analytic powers, so a reversed or unsorted table fails.
+test corner-sorted {rows in decreasing share, as the analytic powers order them} -body {
+    set powers [corner_powers]
+    set nfet m.x1.xm1.msky130_fd_pr__nfet_01v8
+    set res r.x1.xr1.x0.rbody
+    set names [dict create nfet_thermal [list $nfet thermal] nfet_gate [list $nfet gate] \
+        nfet_flicker [list $nfet flicker] res_thermal [list $res thermal] \
+        res_flicker [list $res flicker]]
+    set expected {}
+    foreach {key power} [lsort -stride 2 -index 1 -real -decreasing $powers] {
+        lappend expected [dict get $names $key]
+    }
+    set shares [lmap line [table [split_case corner]] {lindex $line 2}]
+    set rising 0
+    foreach previous [lrange $shares 0 end-1] next [lrange $shares 1 end] {
+        if {$next > $previous} { incr rising }
+    }
+    set order [lmap line [table [split_case corner]] {lrange $line 0 1}]
+    set notes ""
+    if {$order ne $expected} {
+        append notes "order is $order, expected $expected\n"
+    }
+    if {$rising} {
+        append notes "$rising shares rise down the table\n"
+    }
+    return $notes
+} -result ""
+
 test corner-top {the table holds the requested number of rows} -body {
     llength [table [split_case corner -top 2]]
 } -result 2
