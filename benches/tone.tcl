@@ -4,9 +4,9 @@
 
 source [file join [file dirname [info script]] testbench.tcl]
 
-# 400 mVpp differential (0.2 V peak) at 10 kHz. The record holds 1.5 periods
-# after settling: fourier analyses its last 100 us, which start 49 us after
-# PD is released, once READY has risen.
+# 400 mVpp differential (0.2 V peak) at 10 kHz. The record holds 1.5 periods,
+# and fourier analyses the last one (100 us), which starts 49 us after PD is
+# released and after READY has risen.
 set frequency 10e3
 set amplitude 0.2
 set stop      150e-6
