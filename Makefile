@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 DECKS    := offset supply powerdown cmfb startup
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists decks check test clean
+.PHONY: all netlists decks check test crossings clean
 
 all: netlists decks
 
@@ -55,6 +55,27 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	  { echo "xschem wrote no subcircuit for $*"; cat $(BUILD)/netlist/raw/$*.log; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/netlist/raw/$*.spice > $@
+
+# ----------------------------------------------------------------------------
+# Crossings and mismatch, outside CI
+# ----------------------------------------------------------------------------
+# The run misses rows whose benches are not part of it, so its verdict is
+# kept in its log and the report is written from its figures.
+CROSSINGS := build/crossings
+
+crossings: all
+	@mkdir -p $(CROSSINGS)
+	tclsh crossings/make_config.tcl $(CROSSINGS)/thesk_crossings.toml
+	signoff run $(CROSSINGS)/thesk_crossings.toml > $(CROSSINGS)/run.log 2>&1 || true
+	tail -n 1 $(CROSSINGS)/run.log
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(CROSSINGS)/thesk_crossings.toml margins --corner $$corner \
+	    > $(CROSSINGS)/margins_sim_$$corner.log 2>&1 || exit 1; \
+	  cp build/signoff/thesk_crossings.sim.margins/spec/margins/$$corner/command.log \
+	    build/signoff/thesk_crossings/margins_$$corner.log || exit 1; \
+	done
+	tclsh crossings/report.tcl build/signoff/thesk_crossings \
+	  $(CROSSINGS)/thesk_crossings.toml doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -236,3 +236,38 @@ proc tb::trim_search {dir} {
     }
     return $best
 }
+
+# ----------------------------------------------------------------------------
+# Tone record
+# ----------------------------------------------------------------------------
+# 400 mVpp differential (0.2 V peak) at 10 kHz. PD is released at 1 us and
+# the sequencer runs the wake-up as in use. The record holds 1.5 periods,
+# and the last one (100 us) starts 49 us after the release, after READY.
+namespace eval tb {
+    variable tone_frequency 10e3
+    variable tone_amplitude 0.2
+    variable tone_stop      150e-6
+}
+
+proc tb::tone_deck {code saves control} {
+    variable root
+    variable tone_frequency
+    variable tone_amplitude
+    variable tone_stop
+    return "* 10 kHz tone at code $code, sequencer acting
+.include [env SIGNOFF_HEADER]
+.include [env SIGNOFF_NETLIST]
+[levels $root][sequencer $root]
+[fixture -code $code -input "sin(0 $tone_amplitude $tone_frequency)" \
+    -pd "pwl(0 {vdd} 1u {vdd} 1.005u 0)" -rst sequencer]
+.options fourgridsize=4096
+.save $saves
+.control
+tran 20n $tone_stop 0 20n
+meas tran ready_end find v(ready) at=[expr {$tone_stop - 1e-6}]
+$control
+.endc
+.end
+"
+}
+

@@ -4,32 +4,11 @@
 
 source [file join [file dirname [info script]] testbench.tcl]
 
-# 400 mVpp differential (0.2 V peak) at 10 kHz. The record holds 1.5 periods,
-# and fourier analyses the last one (100 us), which starts 49 us after PD is
-# released and after READY has risen.
-set frequency 10e3
-set amplitude 0.2
-set stop      150e-6
-
 set dir  [tb::env SIGNOFF_DIR]
 set code [tb::trim_search $dir]
 
-# PD is released at 1 us and the sequencer runs the wake-up as in use
-set deck "* 10 kHz tone at code $code, sequencer acting
-.include [tb::env SIGNOFF_HEADER]
-.include [tb::env SIGNOFF_NETLIST]
-[tb::levels $tb::root][tb::sequencer $tb::root]
-[tb::fixture -code $code -input "sin(0 $amplitude $frequency)" \
-    -pd "pwl(0 {vdd} 1u {vdd} 1.005u 0)" -rst sequencer]
-.options fourgridsize=4096
-.save v(outp) v(outn) v(inp) v(inn) v(ready)
-.control
-tran 20n $stop 0 20n
-meas tran ready_end find v(ready) at=[expr {$stop - 1e-6}]
-fourier $frequency v(outp)-v(outn) v(inp)-v(inn)
-.endc
-.end
-"
+set deck [tb::tone_deck $code {v(outp) v(outn) v(inp) v(inn) v(ready)} \
+    "fourier $tb::tone_frequency v(outp)-v(outn) v(inp)-v(inn)"]
 set log [tb::ngspice [tb::write [file join $dir tone.sp] $deck]]
 
 if {[tb::value $log ready_end] < 0.9} {
