@@ -1,0 +1,817 @@
+# ============================================================================
+# thesk_integ_a.tcl              Magic layout of the first integrator
+# ============================================================================
+# Device sizes, nets and unit counts are read from the xschem netlists in
+# build/netlist, so a resized schematic needs no edit here. The tables below
+# hold only the placement: each row lists devices by instance name, and a
+# device named n times gets nf/n fingers in each place.
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set netdir $root/build/netlist
+set outdir $root/build/layout
+if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
+file mkdir $outdir
+cd $outdir
+
+# stale device cells on disk would be reused by the generator under other names
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+
+# ----------------------------------------------------------------------------
+# Placement tables
+# ----------------------------------------------------------------------------
+# Rows run from top to bottom. "tap" is a well or substrate tap, "dummy:X" is
+# one dummy finger shaped like device X with every terminal on its rail, and
+# "res:A,B,..." is one array of resistor bars in chain order.
+
+set gm_rows {
+    {tap dummy:XMTPA XMTPA XMTNA XMB1 XMBLA XMTNA XMTPA dummy:XMTPA tap}
+    {tap dummy:XMTPB XMTPB XMTNB XMB2 XMBLB XMTNB XMTPB dummy:XMTPB XMPU tap}
+    {tap dummy:XM1 XM1 XM2 XM2 XM1 dummy:XM1 tap}
+    {tap dummy:XM1 XM2 XM1 XM1 XM2 dummy:XM1 tap}
+    {tap dummy:XMLPA XMLPA XMLNA XMLPA dummy:XMLPA tap}
+    {tap dummy:XMLPA XMLNA XMLPA XMLNA dummy:XMLPA tap}
+    {tap dummy:XMLPB XMLPB XMLNB XMLPB dummy:XMLPB tap}
+    {tap dummy:XMLPB XMLNB XMLPB XMLNB dummy:XMLPB tap}
+    {tap dummy:XMCPA XMCPA XMCNA XMCNB XMCPB dummy:XMCPA tap}
+    {tap dummy:XMNBA XMNBA XMNBB XMNBB XMNBA dummy:XMNBA XMPD tap}
+    {tap res:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7 tap}
+}
+
+set center_rows {
+    {tap dummy:c.XMTPA c.XMTPA c.XMTNA c.XMB1 dummy:c.XMTPA tap}
+    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
+    {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
+     dummy:c.XMSP tap}
+    {tap r.XMP1 r.XMP2 r.XMP3 tap}
+    {tap dummy:c.XMDSA c.XMDSA c.XMDOA dummy:c.XMDSA tap}
+    {tap dummy:c.XMDSA c.XMDOB c.XMDSB dummy:c.XMDSA tap}
+    {tap c.XMPD r.XMN1 r.XMN2 r.XMN3 tap}
+}
+
+# the bank rows are dealt from the netlist, P N N P
+set bank_switches {tap p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 tap}
+
+# ----------------------------------------------------------------------------
+# Drawing rules
+# ----------------------------------------------------------------------------
+
+set grid         0.005
+set device_gap   0.6
+set track_pitch  0.8
+set track_width  0.4
+set stub_width   0.26
+set channel_edge 0.6
+set spine_pitch  1.0
+set spine_width  0.4
+set tap_height   2.0
+set cap_gap      2.0
+
+# gate contact bar above the channel, per device family
+array set gate_bar {pfet 0.32 nfet 0.275}
+set finger_extra 0.29
+set res_pitch    1.89
+set res_head     1.08
+set cap_offset   0.73
+
+# ----------------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------------
+
+proc parse_value {line key} {
+    if {[regexp -nocase "\\s${key}=(\[0-9.eE+-\]+)" $line -> value]} {return $value}
+    return ""
+}
+
+# Devices of CELL as a dict, nets renamed through MAP and names prefixed.
+proc read_cell {cell prefix map} {
+    set handle [open $::netdir/$cell.spice]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set devices [dict create]
+    set ports {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
+            set ports [regexp -all -inline {\S+} $rest]
+            continue
+        }
+        if {![regexp {^[Xx](\S*)} $line]} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        set index [lsearch -glob $tokens sky130_fd_pr__*]
+        set model [lindex $tokens $index]
+        set nets {}
+        foreach net [lrange $tokens 1 [expr {$index - 1}]] {
+            if {[dict exists $map $net]} {
+                lappend nets [dict get $map $net]
+            } elseif {[lsearch $ports $net] >= 0 && [dict size $map] == 0} {
+                lappend nets $net
+            } else {
+                lappend nets $prefix$net
+            }
+        }
+        set device [dict create model $model nets $nets \
+            w [parse_value $line W] l [parse_value $line L] \
+            nf [parse_value $line nf]]
+        if {[dict get $device nf] eq ""} {dict set device nf 1}
+        dict set devices $prefix[lindex $tokens 0] $device
+    }
+    return $devices
+}
+
+proc cell_ports {cell} {
+    set handle [open $::netdir/$cell.spice]
+    set text [read $handle]
+    close $handle
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# Instances of the integrator as {name cell nets}.
+proc read_top {} {
+    set handle [open $::root/spice/thesk_integ_a.spice]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set instances {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            set ::top_ports [regexp -all -inline {\S+} $ports]
+        }
+        if {![regexp {^[Xx]} $line]} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        lappend instances [list [lindex $tokens 0] [lindex $tokens end] \
+            [lrange $tokens 1 end-1]]
+    }
+    return $instances
+}
+
+proc instance_map {instance} {
+    lassign $instance name cell nets
+    set map [dict create]
+    foreach port [cell_ports $cell] net $nets {dict set map $port $net}
+    return $map
+}
+
+proc family {model} {
+    if {[string match *pfet* $model]} {return pfet}
+    if {[string match *nfet* $model]} {return nfet}
+    if {[string match *res_* $model]} {return res}
+    if {[string match *cap_mim* $model]} {return cap}
+    error "no layout for model $model"
+}
+
+# ----------------------------------------------------------------------------
+# Geometry helpers
+# ----------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+array set via_size {via1 0.26 via2 0.28 via3 0.32}
+
+proc bbox_um {} {
+    return [lmap value [box values] {expr {$value / 200.0}}]
+}
+
+# ----------------------------------------------------------------------------
+# Row elements
+# ----------------------------------------------------------------------------
+# Each element is placed with its lower left corner at (x, y) and returns its
+# outline and terminals. A terminal {net x y layer side} is a landing point on
+# metal 1 (or metal 3 for a capacitor plate) that a stub joins to a track in
+# the channel above (up) or below (down) its row.
+
+set instance_count 0
+
+proc new_name {} {
+    return "d[incr ::instance_count]"
+}
+
+# The generator places a device by its own outline, which can be smaller than
+# what it paints; move it so that the painted outline starts at (x, y).
+proc settle {name x y} {
+    select cell $name
+    lassign [lmap value [select bbox] {expr {$value / 200.0}}] x0 y0 x1 y1
+    set dx [on_grid [expr {$x - $x0}]]
+    set dy [on_grid [expr {$y - $y0}]]
+    if {$dx != 0} {move e ${dx}um}
+    if {$dy != 0} {move n ${dy}um}
+    set bounds [lmap value [select bbox] {expr {$value / 200.0}}]
+    select clear
+    return $bounds
+}
+
+proc place_mos {model w l nf nets x y} {
+    lassign $nets drain gate source
+    set name [new_name]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0
+    lassign [settle $name $x $y] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set pitch [expr {$l + $::finger_extra}]
+    set terminals {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set net [expr {$i % 2 ? $source : $drain}]
+        lappend terminals [list $net $sx [expr {$cy - $w / 2.0 + 0.19}] m1 down]
+    }
+    set bar [expr {$cy + $w / 2.0 + $::gate_bar([family $model])}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+        lappend terminals [list $gate $gx $bar m1 up]
+    }
+    return [list $x0 $y0 $x1 $y1 $terminals]
+}
+
+proc place_tap {kind net x y} {
+    set x0 $x
+    set x1 [expr {$x + 0.5}]
+    set y1 [expr {$y + $::tap_height}]
+    set cx [expr {$x + 0.25}]
+    if {$kind eq "pfet"} {
+        rect nsubdiff $x0 $y $x1 $y1
+        rect nsubdiffcont [expr {$cx - 0.085}] [expr {$y + 0.12}] \
+            [expr {$cx + 0.085}] [expr {$y1 - 0.12}]
+    } else {
+        rect psubdiff $x0 $y $x1 $y1
+        rect psubdiffcont [expr {$cx - 0.085}] [expr {$y + 0.12}] \
+            [expr {$cx + 0.085}] [expr {$y1 - 0.12}]
+    }
+    rect locali [expr {$cx - 0.085}] [expr {$y + 0.04}] \
+        [expr {$cx + 0.085}] [expr {$y1 - 0.04}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y + 0.12}] \
+        [expr {$cx + 0.085}] [expr {$y1 - 0.12}]
+    rect metal1 [expr {$cx - 0.115}] [expr {$y + 0.06}] \
+        [expr {$cx + 0.115}] [expr {$y1 - 0.06}]
+    return [list $x0 $y $x1 $y1 [list [list $net $cx [expr {$y + 0.2}] m1 down]]]
+}
+
+# A tap strip along the top of a row keeps every diffusion near a tap, and
+# joins the taps at the row ends in local interconnect.
+proc tap_strip {kind taps x1 y top} {
+    set diffusion [expr {$kind eq "pfet" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "pfet" ? "nsubdiffcont" : "psubdiffcont"}]
+    set y0 [expr {$top + 0.3}]
+    set y1 [expr {$y0 + 0.41}]
+    set x0 [tcl::mathfunc::min {*}$taps]
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect locali $x0 [expr {$y0 + 0.04}] $x1 [expr {$y1 - 0.04}]
+    foreach tx $taps {
+        rect $diffusion $tx [expr {$y + $::tap_height - 0.2}] [expr {$tx + 0.5}] $y1
+        rect locali [expr {$tx + 0.165}] [expr {$y + $::tap_height - 0.2}] \
+            [expr {$tx + 0.335}] [expr {$y1 - 0.04}]
+    }
+    return $y1
+}
+
+# Resistor bars in chain order; each bar turns so that the net it shares with
+# the previous bar sits on the same side.
+proc place_res {names devices x y} {
+    set first [dict get $devices [lindex $names 0]]
+    set model [dict get $first model]
+    set l [dict get $first l]
+    set count [llength $names]
+    set name [new_name]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$model $name l $l nx $count guard 0
+    lassign [settle $name $x $y] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set terminals {}
+    set previous_top ""
+    set previous_bottom ""
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [dict get $devices [lindex $names $i] nets] a b
+        if {$a eq $previous_bottom || $b eq $previous_top} {
+            set top $b
+            set bottom $a
+        } else {
+            set top $a
+            set bottom $b
+        }
+        set bx [expr {$cx + ($i - ($count - 1) / 2.0) * $::res_pitch}]
+        lappend terminals [list $top $bx [expr {$y1 - $::res_head}] m1 up]
+        lappend terminals [list $bottom $bx [expr {$y0 + $::res_head}] m1 down]
+        set previous_top $top
+        set previous_bottom $bottom
+    }
+    return [list $x0 $y0 $x1 $y1 $terminals]
+}
+
+# MIM unit turned a quarter, so that its bottom-plate contact strip lies along
+# its lower edge and the top plates of a row can be joined straight across.
+proc place_cap {device x y} {
+    set name [new_name]
+    set base [expr {$y + 1.3}]
+    box ${x}um ${base}um ${x}um ${base}um
+    magic::gencell sky130::[dict get $device model] $name \
+        w [dict get $device w] l [dict get $device l]
+    select cell $name
+    clockwise 90
+    select clear
+    lassign [settle $name $x $base] x0 y0 x1 y1
+    lassign [dict get $device nets] top bottom
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    rect metal3 [expr {$cx - 0.3}] [expr {$y + 0.1}] [expr {$cx + 0.3}] [expr {$y0 + 0.1}]
+    lappend ::plates [list $top $cx [expr {$cy + $::cap_offset}] $x0 $x1]
+    return [list $x0 $y $x1 $y1 [list [list $bottom $cx [expr {$y + 0.4}] m3 down]]]
+}
+
+# ----------------------------------------------------------------------------
+# Block builder
+# ----------------------------------------------------------------------------
+# Rows are stacked from the bottom up with a channel of metal 3 tracks below
+# and above each row. Stubs on metal 2 join terminals to tracks, and nets on
+# more than one track, or ports, get a metal 2 spine beside the rows.
+
+proc expand_row {row devices} {
+    set elements {}
+    foreach item $row {
+        if {$item eq "tap"} {
+            lappend elements [list tap]
+        } elseif {[string match dummy:* $item]} {
+            set like [dict get $devices [string range $item 6 end]]
+            set rail [lindex [dict get $like nets] 3]
+            lappend elements [list mos [dict get $like model] \
+                [expr {[dict get $like w] / double([dict get $like nf])}] \
+                [dict get $like l] 1 [list $rail $rail $rail]]
+        } elseif {[string match res:* $item]} {
+            lappend elements [list res [split [string range $item 4 end] ,]]
+        } elseif {[family [dict get $devices $item model]] eq "cap"} {
+            lappend elements [list cap $item]
+        } else {
+            set device [dict get $devices $item]
+            set share [dict get $::shares $item]
+            set nf [dict get $device nf]
+            if {$nf % $share} {error "$item has $nf fingers, not a multiple of $share"}
+            lappend elements [list mos [dict get $device model] \
+                [expr {[dict get $device w] / double($nf)}] [dict get $device l] \
+                [expr {$nf / $share}] [lrange [dict get $device nets] 0 2]]
+        }
+    }
+    return $elements
+}
+
+proc row_family {row devices} {
+    foreach item $row {
+        if {$item eq "tap" || [string match res:* $item]} continue
+        if {[string match dummy:* $item]} {set item [string range $item 6 end]}
+        return [family [dict get $devices $item model]]
+    }
+    return nfet
+}
+
+# Devices that no row names go into rows of their own, so that a device added
+# to a schematic is drawn before its placement is chosen.
+proc complete_rows {rows devices} {
+    set named {}
+    foreach row $rows {
+        foreach item $row {
+            if {[string match res:* $item]} {
+                lappend named {*}[split [string range $item 4 end] ,]
+            } elseif {![string match dummy:* $item] && $item ne "tap"} {
+                lappend named $item
+            }
+        }
+    }
+    foreach kind {pfet nfet res} {
+        set extra {}
+        foreach name [dict keys $devices] {
+            if {[lsearch $named $name] < 0 && \
+                [family [dict get $devices $name model]] eq $kind} {
+                lappend extra $name
+            }
+        }
+        if {$extra eq ""} continue
+        puts "note: placing $extra in a row of their own"
+        if {$kind eq "res"} {
+            set extra [list res:[join $extra ,]]
+        }
+        set index [expr {$kind eq "pfet" ? 0 : [llength $rows]}]
+        set rows [linsert $rows $index [list tap {*}$extra tap]]
+    }
+    return $rows
+}
+
+proc build_block {cell rows devices ports port_side} {
+    load $cell
+    set ::plates {}
+    set rows [complete_rows $rows $devices]
+
+    # finger shares
+    set ::shares [dict create]
+    foreach row $rows {
+        foreach item $row {
+            if {$item ne "tap" && ![string match dummy:* $item] && \
+                ![string match res:* $item]} {
+                dict incr ::shares $item
+            }
+        }
+    }
+
+    # nets of each row, up and down
+    set row_count [llength $rows]
+    set placed {}
+    set y $::channel_edge
+    set channels {}
+    set row_up {}
+    set row_down {}
+    set outline_x0 0
+    set outline_x1 0
+    set wells {}
+
+    # rows from the bottom; each row's down channel lies below it
+    set below_up {}
+    for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
+        set row [lindex $rows $r]
+        set kind [row_family $row $devices]
+        set elements [expand_row $row $devices]
+
+        # trial placement gives the nets, so place at a provisional height
+        # after reserving the channel from the nets the row names
+        set down_nets [row_nets $elements $devices down $kind]
+        set channel_y $y
+        set lower $below_up
+        set upper $down_nets
+        set height [expr {2 * $::channel_edge + \
+            ([llength $lower] + [llength $upper]) * $::track_pitch}]
+        lappend channels [list $channel_y $lower $upper]
+        set y [expr {$channel_y + $height}]
+
+        set x 0.0
+        set terminals {}
+        set top $y
+        set bottom $y
+        set pending_y $y
+        set taps {}
+        set has_mos 0
+        foreach element $elements {
+            lassign [place_element $element $devices $kind $x $pending_y] \
+                x0 y0 x1 y1 element_terminals
+            lappend terminals {*}$element_terminals
+            if {$y0 < $pending_y - 0.001} {puts "LOW $element $x0 $y0 $x1 $y1 $pending_y"}
+            set x [expr {$x1 + $::device_gap}]
+            set top [expr {max($top, $y1)}]
+            set bottom [expr {min($bottom, $y0)}]
+            switch [lindex $element 0] {
+                tap {lappend taps $x0}
+                mos {set has_mos 1}
+            }
+        }
+        if {$has_mos && $taps ne ""} {
+            set top [tap_strip $kind $taps [expr {$x - $::device_gap}] $y $top]
+        }
+        # a capacitor tab hangs below the row; shift the whole row up if so
+        if {$bottom < $y - 0.001} {
+            error "row $r reaches below its channel: $bottom < $y"
+        }
+        set outline_x1 [expr {max($outline_x1, $x - $::device_gap)}]
+        if {$kind eq "pfet"} {
+            lappend wells [list $y $top [expr {$x - $::device_gap}]]
+        }
+        lappend placed $terminals
+        set below_up [row_nets $elements $devices up $kind]
+        set y $top
+    }
+    # top channel
+    set height [expr {2 * $::channel_edge + [llength $below_up] * $::track_pitch}]
+    lappend channels [list $y $below_up {}]
+    set outline_y1 [expr {$y + $height}]
+
+    # placed rows are bottom first; row k has its down channel k and up
+    # channel k + 1
+    set tracks {}
+    set stubs {}
+    for {set k 0} {$k < [llength $placed]} {incr k} {
+        foreach terminal [lindex $placed $k] {
+            lassign $terminal net tx ty layer side
+            if {$side eq "down"} {
+                lassign [lindex $channels $k] cy lower upper
+                set slot [expr {[llength $lower] + [lsearch $upper $net]}]
+                set channel $k
+            } else {
+                lassign [lindex $channels [expr {$k + 1}]] cy lower upper
+                set slot [lsearch $lower $net]
+                set channel [expr {$k + 1}]
+            }
+            if {$slot < 0} {error "net $net missing from channel $channel"}
+            set track_y [expr {$cy + $::channel_edge + ($slot + 0.5) * $::track_pitch}]
+            lappend stubs [list $tx $ty $track_y $layer]
+            dict lappend tracks [list $channel $slot $net $track_y] $tx
+        }
+    }
+
+    # nets needing a spine
+    set track_count [dict create]
+    dict for {key xs} $tracks {
+        dict incr track_count [lindex $key 2]
+    }
+    set spine_nets {}
+    foreach net [lsort [dict keys $track_count]] {
+        if {[dict get $track_count $net] > 1 || [lsearch $ports $net] >= 0} {
+            lappend spine_nets $net
+        }
+    }
+    foreach net $ports {
+        if {[lsearch $spine_nets $net] < 0} {lappend spine_nets $net}
+    }
+    set spine_x [dict create]
+    set x [expr {$outline_x1 + 2.0}]
+    foreach net $spine_nets {
+        dict set spine_x $net $x
+        set x [expr {$x + $::spine_pitch}]
+    }
+    set outline_x1 [expr {$x + 1.0}]
+
+    # stubs
+    foreach stub $stubs {
+        lassign $stub tx ty track_y layer
+        set half [expr {$::stub_width / 2.0}]
+        if {$layer eq "m1"} {
+            square via1 $tx $ty $::via_size(via1)
+            if {$track_y > $ty} {
+                rect metal1 [expr {$tx - 0.16}] [expr {$ty - 0.13}] \
+                    [expr {$tx + 0.16}] [expr {$ty + 0.19}]
+            } else {
+                rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.16}] \
+                    [expr {$tx + 0.16}] [expr {$ty + 0.16}]
+            }
+        } else {
+            square via2 $tx $ty $::via_size(via2)
+        }
+        via2_pad $tx $ty
+        via2_pad $tx $track_y
+        rect metal2 [expr {$tx - $half}] [expr {min($ty, $track_y) - 0.2}] \
+            [expr {$tx + $half}] [expr {max($ty, $track_y) + 0.2}]
+        square via2 $tx $track_y $::via_size(via2)
+    }
+
+    # tracks
+    set spine_span [dict create]
+    dict for {key xs} $tracks {
+        lassign $key channel slot net track_y
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set x1 [expr {max($x1, $sx)}]
+            square via2 $sx $track_y $::via_size(via2)
+            dict lappend spine_span $net $track_y
+        }
+        set half [expr {$::track_width / 2.0}]
+        rect metal3 [expr {$x0 - 0.3}] [expr {$track_y - $half}] \
+            [expr {$x1 + 0.3}] [expr {$track_y + $half}]
+    }
+
+    # spines
+    set spines {}
+    foreach net $spine_nets {
+        set sx [dict get $spine_x $net]
+        set ys {}
+        if {[dict exists $spine_span $net]} {set ys [dict get $spine_span $net]}
+        if {[lsearch $ports $net] >= 0} {
+            lappend ys [expr {$port_side eq "bottom" ? 0.0 : $outline_y1}]
+        }
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set half [expr {$::spine_width / 2.0}]
+        rect metal2 [expr {$sx - $half}] $y0 [expr {$sx + $half}] $y1
+        if {[lsearch $ports $net] >= 0} {lappend spines [list $net $sx metal2 $y0 $y1]}
+    }
+
+    # one n-well over the p-channel rows, which are stacked together
+    if {$wells ne ""} {
+        set y0 [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 0}]]
+        set y1 [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 1}]]
+        set x1 [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 2}]]
+        rect nwell -0.6 [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    }
+
+    # top plates, joined along each row and then at the side
+    if {$::plates ne ""} {
+        lappend spines {*}[join_plates $outline_x1 $outline_y1]
+    }
+
+    select top cell
+    set bounds [lmap value [select bbox] {expr {$value / 200.0}}]
+    select clear
+    return [list $bounds $spines]
+}
+
+proc join_plates {x_right y_top} {
+    set lines [dict create]
+    foreach plate $::plates {
+        lassign $plate net cx cy x0 x1
+        dict lappend lines [list $net $cy] $x0 $x1
+    }
+    set nets [lsort -unique [lmap plate $::plates {lindex $plate 0}]]
+    if {[llength $nets] > 2} {error "more than two top-plate nets: $nets"}
+    set spines {}
+    foreach net $nets side {left right} {
+        set sx [expr {$side eq "left" ? -3.0 : $x_right + 1.0}]
+        set ys {}
+        dict for {key xs} $lines {
+            lassign $key line_net cy
+            if {$line_net ne $net} continue
+            set x0 [expr {min([tcl::mathfunc::min {*}$xs] + 1.0, $sx - 1.0)}]
+            set x1 [expr {max([tcl::mathfunc::max {*}$xs] - 1.0, $sx + 1.0)}]
+            rect metal4 $x0 [expr {$cy - 1.0}] $x1 [expr {$cy + 1.0}]
+            lappend ys $cy
+        }
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+        rect metal4 [expr {$sx - 1.0}] $y0 [expr {$sx + 1.0}] $y_top
+        lappend spines [list $net $sx metal4 $y0 $y_top]
+    }
+    return $spines
+}
+
+proc row_nets {elements devices side kind} {
+    set nets {}
+    foreach element $elements {
+        switch [lindex $element 0] {
+            tap {
+                if {$side eq "down"} {lappend nets [rail $kind]}
+            }
+            mos {
+                lassign [lindex $element 5] drain gate source
+                if {$side eq "down"} {
+                    lappend nets $drain $source
+                } else {
+                    lappend nets $gate
+                }
+            }
+            res {
+                set names [lindex $element 1]
+                set previous_top ""
+                set previous_bottom ""
+                foreach name $names {
+                    lassign [dict get $devices $name nets] a b
+                    if {$a eq $previous_bottom || $b eq $previous_top} {
+                        set top $b
+                        set bottom $a
+                    } else {
+                        set top $a
+                        set bottom $b
+                    }
+                    lappend nets [expr {$side eq "up" ? $top : $bottom}]
+                    set previous_top $top
+                    set previous_bottom $bottom
+                }
+            }
+            cap {
+                if {$side eq "down"} {
+                    lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
+                }
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# metal 2 around a via2 reaches 0.09 past it along the stub
+proc via2_pad {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
+}
+
+proc rail {kind} {
+    return [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+}
+
+proc place_element {element devices kind x y} {
+    switch [lindex $element 0] {
+        tap {return [place_tap $kind [rail $kind] $x $y]}
+        mos {
+            lassign $element - model w l nf nets
+            return [place_mos $model $w $l $nf $nets $x $y]
+        }
+        res {return [place_res [lindex $element 1] $devices $x $y]}
+        cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Capacitor bank rows
+# ----------------------------------------------------------------------------
+# Each bank's units are dealt into two rows, fixed units at the ends and the
+# switched ones in a symmetric order between them; the rows run P N N P.
+
+proc bank_rows {devices} {
+    set rows [dict create]
+    foreach side {p n} {
+        set groups [dict create]
+        foreach name [dict keys $devices $side.*] {
+            if {[family [dict get $devices $name model]] ne "cap"} continue
+            dict lappend groups [lindex [dict get $devices $name nets] 1] $name
+        }
+        set fixed {}
+        set switched {}
+        dict for {net names} $groups {
+            if {$net eq "vss"} {
+                set fixed $names
+            } else {
+                lappend switched $names
+            }
+        }
+        set switched [lsort -command {apply {{a b} {
+            expr {[llength $a] - [llength $b]}}}} $switched]
+        foreach half {0 1} {
+            set left {}
+            set right {}
+            set count 0
+            foreach group $switched {
+                foreach name $group {
+                    if {[incr count] % 2 == $half} continue
+                    if {[llength $left] <= [llength $right]} {
+                        lappend left $name
+                    } else {
+                        lappend right $name
+                    }
+                }
+            }
+            set ends {}
+            set index 0
+            foreach name $fixed {
+                if {[incr index] % 2 != $half} {lappend ends $name}
+            }
+            set split [expr {[llength $ends] / 2}]
+            dict set rows $side$half [concat [lrange $ends 0 [expr {$split - 1}]] \
+                [lreverse $left] $right [lrange $ends $split end]]
+        }
+    }
+    return [list [dict get $rows p0] [dict get $rows n0] [dict get $rows n1] \
+        [dict get $rows p1]]
+}
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+set instances [read_top]
+foreach instance $instances {
+    set by_name([lindex $instance 0]) $instance
+}
+
+proc block_devices {members} {
+    set devices [dict create]
+    set ports {}
+    foreach {instance prefix} $members {
+        set map [instance_map $::by_name($instance)]
+        set devices [dict merge $devices \
+            [read_cell [lindex $::by_name($instance) 1] $prefix $map]]
+        lappend ports {*}[dict values $map]
+    }
+    return [list $devices [lsort -unique $ports]]
+}
+
+drc off
+
+# transconductor, drawn once in its own nets and placed twice
+set gm_cell [lindex $by_name(xgm1) 1]
+set gm_devices [read_cell $gm_cell "" {}]
+set gm_ports [cell_ports $gm_cell]
+lassign [build_block $gm_cell $gm_rows $gm_devices $gm_ports bottom] \
+    gm_bounds gm_spines
+
+# CMFB and reset switch between the transconductors
+lassign [block_devices {xcmfb c. xrst r.}] center_devices center_ports
+lassign [build_block integ_center $center_rows $center_devices $center_ports bottom] \
+    center_bounds center_spines
+
+# both capacitor banks, interleaved
+lassign [block_devices {xcapp p. xcapn n.}] bank_devices bank_ports
+set bank_plan [concat [bank_rows $bank_devices] [list $bank_switches]]
+set bank_spine_ports {}
+foreach net $bank_ports {
+    if {$net ni {outp outn}} {lappend bank_spine_ports $net}
+}
+lassign [build_block integ_banks $bank_plan $bank_devices $bank_spine_ports top] \
+    bank_bounds bank_spines
+
+# a block alone, with its ports labelled, for checking it apart
+if {[info exists ::env(LAYOUT_BLOCK)]} {
+    set block $::env(LAYOUT_BLOCK)
+    writeall force
+    load $block
+    set spines [dict get [dict create $gm_cell $gm_spines integ_center $center_spines \
+        integ_banks $bank_spines] $block]
+    foreach spine $spines {
+        lassign $spine net sx layer y0 y1
+        rect $layer [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] [expr {$y0 + 0.4}]
+        label $net c $layer
+    }
+    gds write $outdir/$::env(LAYOUT_BLOCK).gds
+    quit -noprompt
+}
