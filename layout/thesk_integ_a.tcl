@@ -228,9 +228,15 @@ proc place_mos {model w l nf nets x y} {
         lappend terminals [list $net $sx [expr {$cy - $w / 2.0 + 0.19}] m1 down]
     }
     set bar [expr {$cy + $w / 2.0 + $::gate_bar([family $model])}]
+    set lower_bar [expr {$cy - $w / 2.0 - $::gate_bar([family $model])}]
     for {set i 0} {$i < $nf} {incr i} {
         set gx [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
         lappend terminals [list $gate $gx $bar m1 up]
+        # the unused lower contact of a short gate is below the metal 1 area rule
+        if {$l < 0.5} {
+            rect metal1 [expr {$gx - 0.145}] [expr {$lower_bar - 0.215}] \
+                [expr {$gx + 0.145}] [expr {$lower_bar + 0.115}]
+        }
     }
     return [list $x0 $y0 $x1 $y1 $terminals]
 }
@@ -312,9 +318,11 @@ proc place_res {names devices x y} {
 
 # MIM unit turned a quarter, so that its bottom-plate contact strip lies along
 # its lower edge and the top plates of a row can be joined straight across.
+# The tab that reaches the bottom plate stays clear of the tracks below, which
+# must keep 1.2 um from the plate and 1.34 um from the MIM layer.
 proc place_cap {device x y} {
     set name [new_name]
-    set base [expr {$y + 1.3}]
+    set base [expr {$y + 3.0}]
     box ${x}um ${base}um ${x}um ${base}um
     magic::gencell sky130::[dict get $device model] $name \
         w [dict get $device w] l [dict get $device l]
@@ -325,9 +333,10 @@ proc place_cap {device x y} {
     lassign [dict get $device nets] top bottom
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
-    rect metal3 [expr {$cx - 0.3}] [expr {$y + 0.1}] [expr {$cx + 0.3}] [expr {$y0 + 0.1}]
+    rect metal3 [expr {$cx - 0.3}] [expr {$y + 1.4}] [expr {$cx + 0.3}] [expr {$y0 + 0.1}]
     lappend ::plates [list $top $cx [expr {$cy + $::cap_offset}] $x0 $x1]
-    return [list $x0 $y $x1 $y1 [list [list $bottom $cx [expr {$y + 0.4}] m3 down]]]
+    return [list $x0 $y $x1 [expr {$y1 + 1.4}] \
+        [list [list $bottom $cx [expr {$y + 1.7}] m3 down]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -463,7 +472,7 @@ proc build_block {cell rows devices ports port_side} {
                 x0 y0 x1 y1 element_terminals
             lappend terminals {*}$element_terminals
             if {$y0 < $pending_y - 0.001} {puts "LOW $element $x0 $y0 $x1 $y1 $pending_y"}
-            set x [expr {$x1 + $::device_gap}]
+            set x [expr {$x1 + ([lindex $element 0] eq "cap" ? $::cap_gap : $::device_gap)}]
             set top [expr {max($top, $y1)}]
             set bottom [expr {min($bottom, $y0)}]
             switch [lindex $element 0] {
@@ -542,20 +551,22 @@ proc build_block {cell rows devices ports port_side} {
         set half [expr {$::stub_width / 2.0}]
         if {$layer eq "m1"} {
             square via1 $tx $ty $::via_size(via1)
-            if {$track_y > $ty} {
-                rect metal1 [expr {$tx - 0.16}] [expr {$ty - 0.13}] \
-                    [expr {$tx + 0.16}] [expr {$ty + 0.19}]
-            } else {
-                rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.16}] \
-                    [expr {$tx + 0.16}] [expr {$ty + 0.16}]
+            foreach metal {metal1 metal2} {
+                if {$track_y > $ty} {
+                    rect $metal [expr {$tx - 0.16}] [expr {$ty - 0.13}] \
+                        [expr {$tx + 0.16}] [expr {$ty + 0.19}]
+                } else {
+                    rect $metal [expr {$tx - 0.13}] [expr {$ty - 0.16}] \
+                        [expr {$tx + 0.16}] [expr {$ty + 0.16}]
+                }
             }
         } else {
             square via2 $tx $ty $::via_size(via2)
+            via2_pad $tx $ty
         }
-        via2_pad $tx $ty
         via2_pad $tx $track_y
-        rect metal2 [expr {$tx - $half}] [expr {min($ty, $track_y) - 0.2}] \
-            [expr {$tx + $half}] [expr {max($ty, $track_y) + 0.2}]
+        rect metal2 [expr {$tx - $half}] [expr {min($ty, $track_y) - 0.13}] \
+            [expr {$tx + $half}] [expr {max($ty, $track_y) + 0.13}]
         square via2 $tx $track_y $::via_size(via2)
     }
 
