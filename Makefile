@@ -60,3 +60,4 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/rules.mk
+-include layout/rules.mk

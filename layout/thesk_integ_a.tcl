@@ -431,26 +431,19 @@ proc build_block {cell rows devices ports port_side} {
         }
     }
 
-    # nets of each row, up and down
+    # rows from the bottom, each above the channel that holds its own down
+    # tracks and the up tracks of the row below
     set row_count [llength $rows]
     set placed {}
-    set y $::channel_edge
     set channels {}
-    set row_up {}
-    set row_down {}
-    set outline_x0 0
-    set outline_x1 0
     set wells {}
-
-    # rows from the bottom; each row's down channel lies below it
+    set y 0.0
+    set outline_x1 0
     set below_up {}
     for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
         set row [lindex $rows $r]
         set kind [row_family $row $devices]
         set elements [expand_row $row $devices]
-
-        # trial placement gives the nets, so place at a provisional height
-        # after reserving the channel from the nets the row names
         set down_nets [row_nets $elements $devices down $kind]
         set channel_y $y
         set lower $below_up
@@ -471,7 +464,6 @@ proc build_block {cell rows devices ports port_side} {
             lassign [place_element $element $devices $kind $x $pending_y] \
                 x0 y0 x1 y1 element_terminals
             lappend terminals {*}$element_terminals
-            if {$y0 < $pending_y - 0.001} {puts "LOW $element $x0 $y0 $x1 $y1 $pending_y"}
             set x [expr {$x1 + ([lindex $element 0] eq "cap" ? $::cap_gap : $::device_gap)}]
             set top [expr {max($top, $y1)}]
             set bottom [expr {min($bottom, $y0)}]
@@ -483,7 +475,6 @@ proc build_block {cell rows devices ports port_side} {
         if {$has_mos && $taps ne ""} {
             set top [tap_strip $kind $taps [expr {$x - $::device_gap}] $y $top]
         }
-        # a capacitor tab hangs below the row; shift the whole row up if so
         if {$bottom < $y - 0.001} {
             error "row $r reaches below its channel: $bottom < $y"
         }
@@ -826,3 +817,128 @@ if {[info exists ::env(LAYOUT_BLOCK)]} {
     gds write $outdir/$::env(LAYOUT_BLOCK).gds
     quit -noprompt
 }
+
+# ----------------------------------------------------------------------------
+# Integrator
+# ----------------------------------------------------------------------------
+# The transconductors sit mirrored about the CMFB, over one channel of port
+# tracks; the banks hang below it. Each track carries its port's label at
+# the left end.
+
+set block_gap   3.0
+set port_pitch  1.2
+set port_width  0.6
+
+# place CELL with its lower left at (x, y), mirrored or not; returns a proc
+# body that maps the block's x to the top cell's
+proc place_block {cell bounds x y mirrored} {
+    lassign $bounds bx0 by0 bx1 by1
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    if {$mirrored} {
+        sideways
+        return [list [expr {$x + $bx1}] -1 [expr {$y - $by0}]]
+    }
+    return [list [expr {$x - $bx0}] 1 [expr {$y - $by0}]]
+}
+
+# spines of a placed block as {net x layer y0 y1} in the top cell
+proc placed_spines {spines transform map} {
+    lassign $transform offset sign dy
+    set result {}
+    foreach spine $spines {
+        lassign $spine net sx layer y0 y1
+        if {[dict exists $map $net]} {set net [dict get $map $net]}
+        lappend result [list $net [expr {$offset + $sign * $sx}] $layer \
+            [expr {$y0 + $dy}] [expr {$y1 + $dy}]]
+    }
+    return $result
+}
+
+load thesk_integ_a
+
+set bank_ports [lsort -unique [lmap spine $bank_spines {lindex $spine 0}]]
+set track_order {}
+foreach net $top_ports {
+    if {$net ni $bank_ports} {lappend track_order $net}
+}
+foreach net $top_ports {
+    if {$net in $bank_ports} {lappend track_order $net}
+}
+set channel_height [expr {([llength $track_order] + 1) * $port_pitch}]
+set track_y [dict create]
+set index 0
+foreach net $track_order {
+    dict set track_y $net [expr {$channel_height - ($index + 1) * $port_pitch}]
+    incr index
+}
+
+# upper row: gm1, CMFB, gm2 mirrored
+set upper_y [expr {$channel_height + $block_gap}]
+set x 0.0
+set placed {}
+set transform [place_block $gm_cell $gm_bounds $x $upper_y 0]
+lappend placed {*}[placed_spines $gm_spines $transform [instance_map $by_name(xgm1)]]
+set x [expr {$x + [lindex $gm_bounds 2] - [lindex $gm_bounds 0] + $block_gap}]
+set transform [place_block integ_center $center_bounds $x $upper_y 0]
+lappend placed {*}[placed_spines $center_spines $transform {}]
+set x [expr {$x + [lindex $center_bounds 2] - [lindex $center_bounds 0] + $block_gap}]
+set transform [place_block $gm_cell $gm_bounds $x $upper_y 1]
+lappend placed {*}[placed_spines $gm_spines $transform [instance_map $by_name(xgm2)]]
+set upper_x1 [expr {$x + [lindex $gm_bounds 2] - [lindex $gm_bounds 0]}]
+
+# banks centred below, moved aside until no spine meets one from above
+set bank_width [expr {[lindex $bank_bounds 2] - [lindex $bank_bounds 0]}]
+set bank_height [expr {[lindex $bank_bounds 3] - [lindex $bank_bounds 1]}]
+set bank_x [expr {($upper_x1 - $bank_width) / 2.0}]
+set upper_xs [lmap spine $placed {lindex $spine 1}]
+for {set attempt 0} {$attempt < 200} {incr attempt} {
+    set clear 1
+    foreach spine $bank_spines {
+        set sx [expr {$bank_x - [lindex $bank_bounds 0] + [lindex $spine 1]}]
+        foreach ux $upper_xs {
+            if {abs($sx - $ux) < 2.5} {set clear 0}
+        }
+    }
+    if {$clear} break
+    set bank_x [expr {$bank_x + 0.5}]
+}
+set bank_y [expr {-$block_gap - $bank_height}]
+set transform [place_block integ_banks $bank_bounds $bank_x $bank_y 0]
+set lower [placed_spines $bank_spines $transform {}]
+
+# port tracks, each spine reaching down or up to its own
+set left -4.0
+set right [expr {max($upper_x1, $bank_x + $bank_width) + 4.0}]
+set half [expr {$port_width / 2.0}]
+foreach net $track_order {
+    set ty [dict get $track_y $net]
+    rect metal3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
+    box [on_grid $left]um [on_grid [expr {$ty - $half}]]um \
+        [on_grid [expr {$left + 1.0}]]um [on_grid [expr {$ty + $half}]]um
+    label $net c metal3
+}
+foreach spine [concat $placed $lower] {
+    lassign $spine net sx layer y0 y1
+    if {![dict exists $track_y $net]} {error "no port track for $net"}
+    set ty [dict get $track_y $net]
+    if {$layer eq "metal2"} {
+        set width 0.4
+        set via via2
+    } else {
+        set width 2.0
+        set via via3
+    }
+    set hw [expr {$width / 2.0}]
+    if {$ty < $y0} {
+        rect $layer [expr {$sx - $hw}] [expr {$ty - 0.3}] [expr {$sx + $hw}] [expr {$y0 + 0.5}]
+    } else {
+        rect $layer [expr {$sx - $hw}] [expr {$y1 - 0.5}] [expr {$sx + $hw}] [expr {$ty + 0.3}]
+    }
+    square $via $sx $ty $via_size($via)
+}
+
+writeall force
+load thesk_integ_a
+gds write $outdir/thesk_integ_a.gds
+quit -noprompt

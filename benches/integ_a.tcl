@@ -1,0 +1,75 @@
+# ============================================================================
+# integ_a.tcl                    Unity-gain frequency of the drawn integrator
+# ============================================================================
+
+source [file join [file dirname [info script]] testbench.tcl]
+
+set dir  [tb::env SIGNOFF_DIR]
+set code $tb::code_nominal
+lassign [tb::code_levels $code] t0 t1 t2
+
+# gm1 drives the node open loop, with gm2's inputs held at the common mode
+# and the common-mode loop closed as in the core. The node carries the
+# block's own capacitance only, without the fan-out of the next integrator.
+set deck "* unity-gain frequency of gm1 into its node at code $code
+.include [tb::env SIGNOFF_HEADER]
+.include [tb::env SIGNOFF_NETLIST]
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vdd      vdd     0 {vdd}
+vddio    vddio   0 {vdd}
+vcmref   vcm_src 0 0.6
+rvcm     vcm_src vcm 10k
+
+* ----------------------------------------------------------------------------
+* Differential input on gm1, 1 kOhm a side
+* ----------------------------------------------------------------------------
+vin_dm   in_dm   0 dc 0 ac 1
+ein_p    inp_src vcm_src in_dm 0  0.5
+ein_n    inn_src vcm_src in_dm 0 -0.5
+rin_p    inp_src inap 1k
+rin_n    inn_src inan 1k
+rfb_p    vcm_src inbp 1k
+rfb_n    vcm_src inbn 1k
+
+* ----------------------------------------------------------------------------
+* Trim code and control through kit cells
+* ----------------------------------------------------------------------------
+vt0      t0_src  0 $t0
+vt1      t1_src  0 $t1
+vt2      t2_src  0 $t2
+xbuf_t0  t0_src  0 0 vddio vddio t0 sky130_fd_sc_hd__buf_1
+xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
+xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1
+vpd      pd_src  0 0
+xinv_pd  pd_src  0 0 vddio vddio pdb sky130_fd_sc_hd__inv_2
+xbuf_pd  pd_src  0 0 vddio vddio pd  sky130_fd_sc_hd__buf_2
+vrst     rst_src 0 0
+xinv_rst rst_src 0 0 vddio vddio rstb sky130_fd_sc_hd__inv_2
+xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Nominal bias currents and the integrator
+* ----------------------------------------------------------------------------
+iib1     ib1 0 2.5u
+iib2     ib2 0 2.5u
+iibc     ibc 0 2.5u
+xdut     vdd 0 inap inan inbp inbn outp outn vcm cm cm
++        ib1 ib2 ibc pd pdb rst rstb t0 t1 t2 thesk_integ_a
+
+.control
+ac dec 100 1k 10meg
+let hdb = db(v(outp)-v(outn))
+meas ac gain_low find hdb at=1k
+meas ac fu when hdb=0 fall=1
+print gain_low fu
+.endc
+.end
+"
+set log [tb::ngspice [tb::write [file join $dir integ_a.sp] $deck]]
+
+puts "trim_code = $code"
+puts [format "gain_low_db = %.4g" [tb::value $log gain_low]]
+puts [format "fu_khz = %.4g" [expr {[tb::value $log fu] / 1e3}]]
