@@ -55,23 +55,26 @@ set bank_switches {tap p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 tap}
 # Drawing rules
 # ----------------------------------------------------------------------------
 
-set grid         0.005
-set device_gap   0.6
-set track_pitch  0.8
-set track_width  0.4
-set stub_width   0.26
-set channel_edge 0.6
-set spine_pitch  1.0
-set spine_width  0.4
-set tap_height   2.0
-set cap_gap      2.0
+set grid          0.005
+set device_gap    0.6
+set diffusion_gap 0.3
+set well_margin   0.18
+set track_pitch   0.8
+set track_width   0.4
+set stub_width    0.26
+set channel_edge  0.6
+set spine_pitch   1.0
+set spine_width   0.4
+set tap_height    2.0
+set cap_gap       2.0
 
-# gate contact bar above the channel, per device family
+# generator geometry: gate contact above the diffusion, finger pitch beyond
+# the gate length, resistor bar pitch and head, MIM plate offset
 array set gate_bar {pfet 0.32 nfet 0.275}
-set finger_extra 0.29
-set res_pitch    1.89
-set res_head     1.08
-set cap_offset   0.73
+set finger_extra  0.29
+set res_pitch     1.89
+set res_head      1.08
+set cap_offset    0.73
 
 # ----------------------------------------------------------------------------
 # Netlist reading
@@ -366,12 +369,29 @@ proc expand_row {row devices} {
             set share [dict get $::shares $item]
             set nf [dict get $device nf]
             if {$nf % $share} {error "$item has $nf fingers, not a multiple of $share"}
+            set last [lindex $elements end]
+            if {[lindex $last 0] eq "mos" && [lindex $last 6] eq $item} {
+                # neighbours of one device share their diffusion
+                lset elements end 4 [expr {[lindex $last 4] + $nf / $share}]
+                continue
+            }
             lappend elements [list mos [dict get $device model] \
                 [expr {[dict get $device w] / double($nf)}] [dict get $device l] \
-                [expr {$nf / $share}] [lrange [dict get $device nets] 0 2]]
+                [expr {$nf / $share}] [lrange [dict get $device nets] 0 2] $item]
         }
     }
     return $elements
+}
+
+# Space between outlines. A p-channel outline includes its own n-well, so
+# neighbouring p-channel devices overlap outlines to sit at diffusion spacing.
+proc element_gap {left right kind} {
+    if {$left eq "cap" || $right eq "cap"} {return $::cap_gap}
+    if {$left eq "mos" && $right eq "mos"} {
+        return [expr {$kind eq "pfet" ? $::diffusion_gap - 2 * $::well_margin \
+            : $::diffusion_gap}]
+    }
+    return $::device_gap
 }
 
 proc row_family {row devices} {
@@ -460,11 +480,17 @@ proc build_block {cell rows devices ports port_side} {
         set pending_y $y
         set taps {}
         set has_mos 0
+        set previous ""
         foreach element $elements {
+            set type [lindex $element 0]
+            if {$previous ne ""} {
+                set x [expr {$x + [element_gap $previous $type $kind]}]
+            }
             lassign [place_element $element $devices $kind $x $pending_y] \
                 x0 y0 x1 y1 element_terminals
             lappend terminals {*}$element_terminals
-            set x [expr {$x1 + ([lindex $element 0] eq "cap" ? $::cap_gap : $::device_gap)}]
+            set x $x1
+            set previous $type
             set top [expr {max($top, $y1)}]
             set bottom [expr {min($bottom, $y0)}]
             switch [lindex $element 0] {
@@ -473,14 +499,14 @@ proc build_block {cell rows devices ports port_side} {
             }
         }
         if {$has_mos && $taps ne ""} {
-            set top [tap_strip $kind $taps [expr {$x - $::device_gap}] $y $top]
+            set top [tap_strip $kind $taps $x $y $top]
         }
         if {$bottom < $y - 0.001} {
             error "row $r reaches below its channel: $bottom < $y"
         }
-        set outline_x1 [expr {max($outline_x1, $x - $::device_gap)}]
+        set outline_x1 [expr {max($outline_x1, $x)}]
         if {$kind eq "pfet"} {
-            lappend wells [list $y $top [expr {$x - $::device_gap}]]
+            lappend wells [list $y $top $x]
         }
         lappend placed $terminals
         set below_up [row_nets $elements $devices up $kind]
@@ -862,9 +888,9 @@ set track_order {}
 foreach net $top_ports {
     if {$net ni $bank_ports} {lappend track_order $net}
 }
-foreach net $top_ports {
-    if {$net in $bank_ports} {lappend track_order $net}
-}
+# vss runs between the two integrator nodes, so they do not couple
+set lower_order [lsearch -all -inline -not -regexp $bank_ports {^(vss|outp|outn)$}]
+lappend track_order outp vss outn {*}$lower_order
 set channel_height [expr {([llength $track_order] + 1) * $port_pitch}]
 set track_y [dict create]
 set index 0
