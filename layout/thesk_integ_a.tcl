@@ -9,7 +9,6 @@
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set netdir $root/build/netlist
 set outdir $root/build/layout
-if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 file mkdir $outdir
 cd $outdir
 
@@ -182,10 +181,6 @@ proc square {layer x y size} {
 }
 
 array set via_size {via1 0.26 via2 0.28 via3 0.32}
-
-proc bbox_um {} {
-    return [lmap value [box values] {expr {$value / 200.0}}]
-}
 
 # ----------------------------------------------------------------------------
 # Row elements
@@ -435,6 +430,70 @@ proc complete_rows {rows devices} {
     return $rows
 }
 
+proc row_nets {elements devices side kind} {
+    set nets {}
+    foreach element $elements {
+        switch [lindex $element 0] {
+            tap {
+                if {$side eq "down"} {lappend nets [rail $kind]}
+            }
+            mos {
+                lassign [lindex $element 5] drain gate source
+                if {$side eq "down"} {
+                    lappend nets $drain $source
+                } else {
+                    lappend nets $gate
+                }
+            }
+            res {
+                set names [lindex $element 1]
+                set previous_top ""
+                set previous_bottom ""
+                foreach name $names {
+                    lassign [dict get $devices $name nets] a b
+                    if {$a eq $previous_bottom || $b eq $previous_top} {
+                        set top $b
+                        set bottom $a
+                    } else {
+                        set top $a
+                        set bottom $b
+                    }
+                    lappend nets [expr {$side eq "up" ? $top : $bottom}]
+                    set previous_top $top
+                    set previous_bottom $bottom
+                }
+            }
+            cap {
+                if {$side eq "down"} {
+                    lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
+                }
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# metal 2 around a via2 reaches 0.09 past it along the stub
+proc via2_pad {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
+}
+
+proc rail {kind} {
+    return [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+}
+
+proc place_element {element devices kind x y} {
+    switch [lindex $element 0] {
+        tap {return [place_tap $kind [rail $kind] $x $y]}
+        mos {
+            lassign $element - model w l nf nets
+            return [place_mos $model $w $l $nf $nets $x $y]
+        }
+        res {return [place_res [lindex $element 1] $devices $x $y]}
+        cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
+    }
+}
+
 proc build_block {cell rows devices ports port_side} {
     load $cell
     set ::plates {}
@@ -512,6 +571,7 @@ proc build_block {cell rows devices ports port_side} {
         set below_up [row_nets $elements $devices up $kind]
         set y $top
     }
+
     # top channel
     set height [expr {2 * $::channel_edge + [llength $below_up] * $::track_pitch}]
     lappend channels [list $y $below_up {}]
@@ -666,70 +726,6 @@ proc join_plates {x_right y_top} {
     return $spines
 }
 
-proc row_nets {elements devices side kind} {
-    set nets {}
-    foreach element $elements {
-        switch [lindex $element 0] {
-            tap {
-                if {$side eq "down"} {lappend nets [rail $kind]}
-            }
-            mos {
-                lassign [lindex $element 5] drain gate source
-                if {$side eq "down"} {
-                    lappend nets $drain $source
-                } else {
-                    lappend nets $gate
-                }
-            }
-            res {
-                set names [lindex $element 1]
-                set previous_top ""
-                set previous_bottom ""
-                foreach name $names {
-                    lassign [dict get $devices $name nets] a b
-                    if {$a eq $previous_bottom || $b eq $previous_top} {
-                        set top $b
-                        set bottom $a
-                    } else {
-                        set top $a
-                        set bottom $b
-                    }
-                    lappend nets [expr {$side eq "up" ? $top : $bottom}]
-                    set previous_top $top
-                    set previous_bottom $bottom
-                }
-            }
-            cap {
-                if {$side eq "down"} {
-                    lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
-                }
-            }
-        }
-    }
-    return [lsort -unique $nets]
-}
-
-# metal 2 around a via2 reaches 0.09 past it along the stub
-proc via2_pad {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
-}
-
-proc rail {kind} {
-    return [expr {$kind eq "pfet" ? "vdd" : "vss"}]
-}
-
-proc place_element {element devices kind x y} {
-    switch [lindex $element 0] {
-        tap {return [place_tap $kind [rail $kind] $x $y]}
-        mos {
-            lassign $element - model w l nf nets
-            return [place_mos $model $w $l $nf $nets $x $y]
-        }
-        res {return [place_res [lindex $element 1] $devices $x $y]}
-        cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Capacitor bank rows
 # ----------------------------------------------------------------------------
@@ -855,8 +851,8 @@ set block_gap   3.0
 set port_pitch  1.2
 set port_width  0.6
 
-# place CELL with its lower left at (x, y), mirrored or not; returns a proc
-# body that maps the block's x to the top cell's
+# Places CELL with its lower left corner at (x, y), mirrored or not, and
+# returns the offset, sign and shift that carry block coordinates to the top.
 proc place_block {cell bounds x y mirrored} {
     lassign $bounds bx0 by0 bx1 by1
     box ${x}um ${y}um ${x}um ${y}um
