@@ -53,6 +53,8 @@ xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Nominal bias currents and the integrator
 * ----------------------------------------------------------------------------
+* The bias cell is not drawn, so the bench sinks its nominal 2.5 uA outputs
+* and the row judges the drawn block alone.
 iib1     ib1 0 2.5u
 iib2     ib2 0 2.5u
 iibc     ibc 0 2.5u

@@ -884,7 +884,7 @@ set track_order {}
 foreach net $top_ports {
     if {$net ni $bank_ports} {lappend track_order $net}
 }
-# vss runs between the two integrator nodes, so they do not couple
+# vss between the two integrator nodes to keep their coupling low
 set lower_order [lsearch -all -inline -not -regexp $bank_ports {^(vss|outp|outn)$}]
 lappend track_order outp vss outn {*}$lower_order
 set channel_height [expr {([llength $track_order] + 1) * $port_pitch}]
