@@ -281,36 +281,55 @@ proc tap_strip {kind taps x1 y top} {
     return $y1
 }
 
-# Resistor bars in chain order; each bar turns so that the net it shares with
-# the previous bar sits on the same side.
+# Sides of each resistor bar as {right left}: the net a bar shares with the
+# next one sits on the same side in both, where a jumper joins them.
+proc res_chain {names devices} {
+    set sides {}
+    set count [llength $names]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [dict get $devices [lindex $names $i] nets] a b
+        if {$i == 0} {
+            set next [expr {$count > 1 ? [dict get $devices [lindex $names 1] nets] : {}}]
+            lappend sides [expr {$a in $next ? [list $a $b] : [list $b $a]}]
+        } else {
+            set shared [lindex $sides end [expr {($i - 1) % 2 ? 1 : 0}]]
+            set other [expr {$a eq $shared ? $b : $a}]
+            lappend sides [expr {$i % 2 ? [list $shared $other] : [list $other $shared]}]
+        }
+    }
+    return $sides
+}
+
+# Resistor bars laid across, first bar on top, joined in a meander on metal 1;
+# only the two ends of the chain leave the array.
 proc place_res {names devices x y} {
     set first [dict get $devices [lindex $names 0]]
-    set model [dict get $first model]
-    set l [dict get $first l]
     set count [llength $names]
     set name [new_name]
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$model $name l $l nx $count guard 0
+    magic::gencell sky130::[dict get $first model] $name \
+        l [dict get $first l] nx $count guard 0
+    select cell $name
+    clockwise 90
+    select clear
     lassign [settle $name $x $y] x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set terminals {}
-    set previous_top ""
-    set previous_bottom ""
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [dict get $devices [lindex $names $i] nets] a b
-        if {$a eq $previous_bottom || $b eq $previous_top} {
-            set top $b
-            set bottom $a
-        } else {
-            set top $a
-            set bottom $b
-        }
-        set bx [expr {$cx + ($i - ($count - 1) / 2.0) * $::res_pitch}]
-        lappend terminals [list $top $bx [expr {$y1 - $::res_head}] m1 up]
-        lappend terminals [list $bottom $bx [expr {$y0 + $::res_head}] m1 down]
-        set previous_top $top
-        set previous_bottom $bottom
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set head(0) [expr {$x1 - $::res_head}]
+    set head(1) [expr {$x0 + $::res_head}]
+    set sides [res_chain $names $devices]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set side [expr {$i % 2 ? 1 : 0}]
+        set hx $head($side)
+        rect metal1 [expr {$hx - 0.13}] [expr {$cy + (($count - 1) / 2.0 - $i - 1) * $::res_pitch}] \
+            [expr {$hx + 0.13}] [expr {$cy + (($count - 1) / 2.0 - $i) * $::res_pitch}]
     }
+    set top_side 1
+    set bottom_side [expr {$count % 2 ? 0 : 1}]
+    set top_y [expr {$cy + ($count - 1) / 2.0 * $::res_pitch}]
+    set bottom_y [expr {$cy - ($count - 1) / 2.0 * $::res_pitch}]
+    set terminals [list \
+        [list [lindex $sides 0 $top_side] $head($top_side) $top_y m1 up] \
+        [list [lindex $sides end $bottom_side] $head($bottom_side) $bottom_y m1 down]]
     return [list $x0 $y0 $x1 $y1 $terminals]
 }
 
@@ -447,21 +466,10 @@ proc row_nets {elements devices side kind} {
             }
             res {
                 set names [lindex $element 1]
-                set previous_top ""
-                set previous_bottom ""
-                foreach name $names {
-                    lassign [dict get $devices $name nets] a b
-                    if {$a eq $previous_bottom || $b eq $previous_top} {
-                        set top $b
-                        set bottom $a
-                    } else {
-                        set top $a
-                        set bottom $b
-                    }
-                    lappend nets [expr {$side eq "up" ? $top : $bottom}]
-                    set previous_top $top
-                    set previous_bottom $bottom
-                }
+                set sides [res_chain $names $devices]
+                set last [expr {[llength $names] % 2 ? 0 : 1}]
+                lappend nets [expr {$side eq "up" ? [lindex $sides 0 1] \
+                    : [lindex $sides end $last]}]
             }
             cap {
                 if {$side eq "down"} {
