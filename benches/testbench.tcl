@@ -17,8 +17,16 @@ namespace eval tb {
 # Hand-written levels above the leaf cells. Decks run by signoff get $ROOT,
 # which it replaces; command benches pass the absolute root.
 proc tb::levels {{root {$ROOT}}} {
+    set supplied ""
+    if {$root ne {$ROOT} && [info exists ::env(SIGNOFF_NETLIST)]} {
+        set in [open $::env(SIGNOFF_NETLIST)]
+        set supplied [read $in]
+        close $in
+    }
     set text ""
     foreach level {thesk_integ_a thesk_integ_b thesk_core} {
+        # a drawn level comes extracted from signoff
+        if {[regexp -line -nocase "^\\.subckt\\s+$level\\s" $supplied]} continue
         append text ".include $root/spice/$level.spice\n"
     }
     return $text

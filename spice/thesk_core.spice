@@ -37,6 +37,9 @@ xintb vdd vss v1p v1n outn outp outp outn vcm cm_b cm_b
 * ----------------------------------------------------------------------------
 * Routing between the integrators and out to the pins, from a floor plan
 * with the two integrators side by side; bias lines run the macro's width.
+* thesk_integ_a is drawn and comes extracted, so only the parts of its port
+* nets outside it are estimated here: its bias lines keep the half that
+* runs from the bias cell to its edge.
 cw_v1p   v1p       vss 60f
 cw_v1n   v1n       vss 60f
 cw_outp  outp      vss 80f
@@ -45,11 +48,11 @@ cw_inp   inp       vss 30f
 cw_inn   inn       vss 30f
 cw_cma   cm_a      vss 20f
 cw_cmb   cm_b      vss 20f
-cw_ib1   ib_gm1    vss 40f
-cw_ib2   ib_gm2    vss 40f
+cw_ib1   ib_gm1    vss 20f
+cw_ib2   ib_gm2    vss 20f
 cw_ib4   ib_gm4    vss 40f
 cw_ib3   ib_gm3    vss 40f
-cw_ibca  ib_cmfb_a vss 40f
+cw_ibca  ib_cmfb_a vss 20f
 cw_ibcb  ib_cmfb_b vss 40f
 
 .ends thesk_core
