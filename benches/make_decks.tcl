@@ -36,8 +36,11 @@ print vos_mv
 # ----------------------------------------------------------------------------
 # Supply currents, averaged over the last 10 us of a transient
 # ----------------------------------------------------------------------------
-proc current_deck {name title figure stop pd rst} {
-    deck $name $title "[tb::levels][tb::fixture -pd $pd -rst $rst]
+# The co-simulated sequencer and its kit cells run on vdd, so their current
+# is part of both figures.
+proc current_deck {name title figure stop pd} {
+    deck $name $title "[tb::levels][tb::sequencer]
+[tb::fixture -pd $pd -rst sequencer]
 .save i(vdd)
 .control
 tran 50n ${stop}u
@@ -48,12 +51,11 @@ print $figure
 "
 }
 
-# running at code 3, after PD and RST are released
-current_deck supply "Thesk supply current, running" idd_ua 60 \
-    {pwl(0 {vdd} 1u {vdd} 1.005u 0)} {pwl(0 {vdd} 6u {vdd} 6.005u 0)}
+# running at code 3, after PD is released and the sequencer has freed RST
+current_deck supply "Thesk supply current, running" idd_ua 60 {pwl(0 {vdd} 1u {vdd} 1.005u 0)}
 
-# RST is held high as the sequencer holds it in power-down
-current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}} {{vdd}}
+# PD held high, so the sequencer holds RST high and READY low
+current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}}
 
 # ----------------------------------------------------------------------------
 # Common-mode loop gain of both integrators, codes 0 and 7
@@ -126,8 +128,9 @@ $control"
 # Bias start-up with the real cells as load
 # ----------------------------------------------------------------------------
 # The supply ramps in 10 us with PD high, PD is released at 15 us, asserted
-# again at 55 us and released at 60 us. The sequencer drives RST, so each tail
-# is compared with its current long after RST has fallen.
+# again at 55 us and released at 60 us. With PD low, the supply then dips to
+# 0.8 V and is back at 115 us. The sequencer drives RST, so each tail is
+# compared with its current long after RST has fallen.
 set tails {}
 foreach cell {xinta.xgm1 xinta.xgm2 xintb.xgm4 xintb.xgm3 xinta.xcmfb xintb.xcmfb} {
     foreach side {xmtpb xmtnb} {
@@ -135,25 +138,37 @@ foreach cell {xinta.xgm1 xinta.xgm2 xintb.xgm4 xintb.xgm3 xinta.xcmfb xintb.xcmf
     }
 }
 set control ".control
-tran 20n 100u
+tran 20n 155u
 "
 set index 0
 foreach tail $tails {
-    foreach {release end} {15u 55u 60u 100u} {
+    foreach {start end} {15u 55u 60u 100u 115u 155u} {
         append control "
 meas tran final$index find $tail at=$end
 let error$index = abs($tail/final$index-1)
-meas tran last$index when error$index=0.01 cross=last from=$release to=$end
-let start_us = (last$index-$release)*1e6
+meas tran last$index when error$index=0.01 cross=last from=$start to=$end
+let start_us = (last$index-$start)*1e6
 print start_us
 "
         incr index
     }
 }
-append control ".endc\n"
-set saves ".save [join $tails { }] v(ready)\n"
 
-deck startup "Thesk bias start-up after PD release and a supply ramp" "[tb::levels][tb::sequencer]
-[tb::fixture -rst sequencer -supply {pwl(0 0 10u {vdd})} -io {pwl(0 0 10u {vdd})} \
+# Largest step of the vcm pin behind the bench's 10 kOhm, each wake-up
+foreach {release end} {15u 55u 60u 100u} {
+    append control "
+meas tran vcm_high$index max v(vcm) from=$release to=$end
+meas tran vcm_low$index min v(vcm) from=$release to=$end
+let vcm_mv = 1000*max(abs(vcm_high$index-0.6), abs(vcm_low$index-0.6))
+print vcm_mv
+"
+    incr index
+}
+append control ".endc\n"
+set saves ".save [join $tails { }] v(vcm) v(ready)\n"
+
+set supply {pwl(0 0 10u {vdd} 105u {vdd} 107u 0.8 113u 0.8 115u {vdd})}
+deck startup "Thesk bias start-up after PD release, a supply ramp and a supply dip" "[tb::levels][tb::sequencer]
+[tb::fixture -rst sequencer -supply $supply -io {pwl(0 0 10u {vdd})} \
     -pd {pwl(0 0 10u {vdd} 15u {vdd} 15.005u 0 55u 0 55.005u {vdd} 60u {vdd} 60.005u 0)}]
 $saves$control"

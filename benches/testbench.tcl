@@ -92,7 +92,7 @@ xbuf_pd  pd_in   0 0 vddio vddio pd sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 vclk     clk_src 0 pulse(0 {vdd} 250n 3n 3n 247n 500n)
 rclk     clk_src clk 1k
-xseq     vddio   0 clk pd_in rst ready thesk_seq_io
+xseq     vdd     0 clk pd_in rst ready thesk_seq_io
 cready   ready   0 20f
 "
     } else {

@@ -11,9 +11,10 @@ T {Resistor unit is res_high_po_1p41 L=28.65 (6.9 kOhm at 27 C, tt).
 The gm degeneration repeats the same unit, so Gm tracks 1/R.} -720 -860 0 0 0.25 0.25 {}
 T {rst is left unconnected. The start-up does not need it,
 and the outputs are not raised above nominal while rst is high.} 800 -860 0 0 0.25 0.25 {}
-T {x is precharged during power-down and cleared by MN8 once vbn rises.
-The start-up path then carries no current. CX lifts x during a supply
-ramp as a backup, because PD high during the ramp is what arms the kick.} 1600 -580 0 0 0.2 0.2 {}
+T {MP5 pulls x up whenever the loop carries no current (vcn low), in power-down
+and also after a supply dip with PD low, and MN8 clears x once vbn rises. In
+steady state MP5 is off and the start-up path carries no current. CX lifts x
+during a supply ramp.} 1600 -580 0 0 0.2 0.2 {}
 
 C {iopin.sym} -700 -760 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -730 0 0 {name=p2 lab=vss}
@@ -160,16 +161,16 @@ C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=vss}
 T {6 units, sink Vds near 0.18 V} 1310 80 0 0 0.2 0.2 {}
 
 T {Start-up} 1580 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MP5 L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MP5 L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -400 0 0 {name=l46 lab=pdb}
+C {lab_pin.sym} 1580 -400 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 1620 -430 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 -400 0 1 {name=l48 lab=vdd}
 N 1620 -370 1620 -230 {lab=x}
 C {lab_pin.sym} 1620 -370 0 1 {name=l203 lab=x}
-T {minimum size, precharges x} 1710 -440 0 0 0.2 0.2 {}
+T {long and weak, pulls x up whenever vcn is low} 1710 -440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MN8 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

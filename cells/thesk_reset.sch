@@ -7,8 +7,9 @@ E {}
 T {============================================================================
 thesk_reset.sch                Integrator reset switches to vcm
 ============================================================================} -520 -700 0 0 0.3 0.3 {font=monospace}
-T {The nodes sit near 0.6 V, where the NMOS carries most of the current.
-The PMOS halves help only towards the 0.75 V end of the swing.} -520 -560 0 0 0.25 0.25 {}
+T {The outputs are shorted together while rst is high, and only weak PMOS switches
+tie them to vcm. The CMFB therefore holds the common mode during wake-up, and
+any current it cannot balance reaches the vcm pin through several hundred kOhm.} -520 -560 0 0 0.25 0.25 {}
 
 C {iopin.sym} -500 -440 0 0 {name=p1 lab=outp}
 C {iopin.sym} -500 -410 0 0 {name=p2 lab=outn}
@@ -25,8 +26,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=rst}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=outp}
-C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=outn}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=outn}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
 T {W/L 2/0.5, about 2 kOhm at 0.6 V} 110 -340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MP1 L=0.5 W=2 nf=1 mult=1
@@ -35,48 +36,46 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=rstb}
 C {lab_pin.sym} 20 -180 0 1 {name=l6 lab=outp}
-C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 -120 0 1 {name=l8 lab=outn}
+C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=outn}
+C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vdd}
 T {W/L 2/0.5, lvt for the 0.6 V level} 110 -190 0 0 0.2 0.2 {}
 
-T {outp to vcm} 380 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1
+T {outp and outn to vcm} 380 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP2 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=rst}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=rstb}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=outp}
-C {lab_pin.sym} 420 -300 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 420 -270 0 1 {name=l12 lab=vcm}
-T {W/L 2/0.5} 510 -340 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MP2 L=0.5 W=2 nf=1 mult=1
+C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=vcm}
+C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=vdd}
+T {0.6 V of gate drive, 0.3 to several MOhm} 510 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MP3 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=rstb}
-C {lab_pin.sym} 420 -180 0 1 {name=l14 lab=outp}
-C {lab_pin.sym} 420 -150 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 420 -120 0 1 {name=l16 lab=vcm}
-T {W/L 2/0.5} 510 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -180 0 1 {name=l14 lab=outn}
+C {lab_pin.sym} 420 -120 0 1 {name=l15 lab=vcm}
+C {lab_pin.sym} 420 -150 0 1 {name=l16 lab=vdd}
+T {matches MP2} 510 -190 0 0 0.2 0.2 {}
 
-T {outn to vcm} 780 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MN3 L=0.5 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l17 lab=rst}
-C {lab_pin.sym} 820 -330 0 1 {name=l18 lab=outn}
-C {lab_pin.sym} 820 -300 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 820 -270 0 1 {name=l20 lab=vcm}
-T {W/L 2/0.5} 910 -340 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MP3 L=0.5 W=2 nf=1 mult=1
+T {Charge dummies on vcm} 780 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MDP2 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 -150 0 0 {name=l21 lab=rstb}
-C {lab_pin.sym} 820 -180 0 1 {name=l22 lab=outn}
-C {lab_pin.sym} 820 -150 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 820 -120 0 1 {name=l24 lab=vcm}
-T {W/L 2/0.5} 910 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -300 0 0 {name=l17 lab=rst}
+C {lab_pin.sym} 820 -330 0 1 {name=l18 lab=vcm}
+C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=vcm}
+C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=vdd}
+T {half of MP2, takes up its channel charge as rst falls} 910 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MDP3 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l21 lab=rst}
+C {lab_pin.sym} 820 -180 0 1 {name=l22 lab=vcm}
+C {lab_pin.sym} 820 -120 0 1 {name=l23 lab=vcm}
+C {lab_pin.sym} 820 -150 0 1 {name=l24 lab=vdd}
+T {half of MP3} 910 -190 0 0 0.2 0.2 {}
