@@ -140,14 +140,16 @@ foreach cell {xinta.xgm1 xinta.xgm2 xintb.xgm4 xintb.xgm3 xinta.xcmfb xintb.xcmf
 set control ".control
 tran 20n 155u
 "
+# The dip is searched from its start, because a tail that is back before the
+# supply is at 0 us.
 set index 0
 foreach tail $tails {
-    foreach {start end} {15u 55u 60u 100u 115u 155u} {
+    foreach {search start end} {15u 15u 55u 60u 60u 100u 105u 115u 155u} {
         append control "
 meas tran final$index find $tail at=$end
 let error$index = abs($tail/final$index-1)
-meas tran last$index when error$index=0.01 cross=last from=$start to=$end
-let start_us = (last$index-$start)*1e6
+meas tran last$index when error$index=0.01 cross=last from=$search to=$end
+let start_us = max(0, (last$index-$start)*1e6)
 print start_us
 "
         incr index
