@@ -361,3 +361,268 @@ C {lab_pin.sym} 1980 760 0 0 {name=l107 lab=vbo}
 C {lab_pin.sym} 2020 760 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2020 790 0 1 {name=l109 lab=vss}
 T {W/L 4/4, copy of MN4} 2110 720 0 0 0.2 0.2 {}
+T {Fast slew of the gm tail lines} 2700 -1000 0 0 0.3 0.3 {}
+T {Each gm tail line ibN is pulled down by MBSN as well while its replica MDAN, MDBN
+carries less than MRFN, that is until the tails conduct about half their current.
+The rest is left to the mirror, so the line never passes its final value.} 2700 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -800 0 0 {name=MDA0 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -800 0 0 {name=ls1 lab=ib0}
+C {lab_pin.sym} 2740 -830 0 1 {name=ls2 lab=vdd}
+C {lab_pin.sym} 2740 -770 0 1 {name=ls3 lab=settled0_mid}
+C {lab_pin.sym} 2740 -800 0 1 {name=ls4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -800 0 0 {name=MDB0 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 -800 0 0 {name=ls5 lab=ib0}
+C {lab_pin.sym} 2940 -830 0 1 {name=ls6 lab=settled0_mid}
+C {lab_pin.sym} 2940 -770 0 1 {name=ls7 lab=settled0}
+C {lab_pin.sym} 2940 -800 0 1 {name=ls8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -800 0 0 {name=MRF0 L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -800 0 0 {name=ls9 lab=vbo}
+C {lab_pin.sym} 3140 -830 0 1 {name=ls10 lab=settled0}
+C {lab_pin.sym} 3140 -770 0 1 {name=ls11 lab=vss}
+C {lab_pin.sym} 3140 -800 0 1 {name=ls12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -800 0 0 {name=MCL0 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 -800 0 0 {name=ls13 lab=pd}
+C {lab_pin.sym} 3340 -830 0 1 {name=ls14 lab=settled0}
+C {lab_pin.sym} 3340 -770 0 1 {name=ls15 lab=vss}
+C {lab_pin.sym} 3340 -800 0 1 {name=ls16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 -800 0 0 {name=MIP0 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 -800 0 0 {name=ls17 lab=settled0}
+C {lab_pin.sym} 3540 -830 0 1 {name=ls18 lab=vdd}
+C {lab_pin.sym} 3540 -770 0 1 {name=ls19 lab=slewing0}
+C {lab_pin.sym} 3540 -800 0 1 {name=ls20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 -800 0 0 {name=MIN0 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 -800 0 0 {name=ls21 lab=settled0}
+C {lab_pin.sym} 3740 -830 0 1 {name=ls22 lab=slewing0}
+C {lab_pin.sym} 3740 -770 0 1 {name=ls23 lab=vss}
+C {lab_pin.sym} 3740 -800 0 1 {name=ls24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -800 0 0 {name=MSW0 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 -800 0 0 {name=ls25 lab=slewing0}
+C {lab_pin.sym} 3940 -830 0 1 {name=ls26 lab=ib0}
+C {lab_pin.sym} 3940 -770 0 1 {name=ls27 lab=slew0}
+C {lab_pin.sym} 3940 -800 0 1 {name=ls28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 -800 0 0 {name=MBS0 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 -800 0 0 {name=ls29 lab=vbo}
+C {lab_pin.sym} 4140 -830 0 1 {name=ls30 lab=slew0}
+C {lab_pin.sym} 4140 -770 0 1 {name=ls31 lab=vss}
+C {lab_pin.sym} 4140 -800 0 1 {name=ls32 lab=vss}
+T {replica stack at a quarter of the gm bias density} 2740 -760 0 0 0.2 0.2 {}
+T {1/8 of MN12} 3140 -760 0 0 0.2 0.2 {}
+T {clamp} 3340 -760 0 0 0.2 0.2 {}
+T {inverter} 3540 -760 0 0 0.2 0.2 {}
+T {W/L four times MN12} 4140 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -500 0 0 {name=MDA1 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -500 0 0 {name=ls33 lab=ib1}
+C {lab_pin.sym} 2740 -530 0 1 {name=ls34 lab=vdd}
+C {lab_pin.sym} 2740 -470 0 1 {name=ls35 lab=settled1_mid}
+C {lab_pin.sym} 2740 -500 0 1 {name=ls36 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -500 0 0 {name=MDB1 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 -500 0 0 {name=ls37 lab=ib1}
+C {lab_pin.sym} 2940 -530 0 1 {name=ls38 lab=settled1_mid}
+C {lab_pin.sym} 2940 -470 0 1 {name=ls39 lab=settled1}
+C {lab_pin.sym} 2940 -500 0 1 {name=ls40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -500 0 0 {name=MRF1 L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -500 0 0 {name=ls41 lab=vbo}
+C {lab_pin.sym} 3140 -530 0 1 {name=ls42 lab=settled1}
+C {lab_pin.sym} 3140 -470 0 1 {name=ls43 lab=vss}
+C {lab_pin.sym} 3140 -500 0 1 {name=ls44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -500 0 0 {name=MCL1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 -500 0 0 {name=ls45 lab=pd}
+C {lab_pin.sym} 3340 -530 0 1 {name=ls46 lab=settled1}
+C {lab_pin.sym} 3340 -470 0 1 {name=ls47 lab=vss}
+C {lab_pin.sym} 3340 -500 0 1 {name=ls48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 -500 0 0 {name=MIP1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 -500 0 0 {name=ls49 lab=settled1}
+C {lab_pin.sym} 3540 -530 0 1 {name=ls50 lab=vdd}
+C {lab_pin.sym} 3540 -470 0 1 {name=ls51 lab=slewing1}
+C {lab_pin.sym} 3540 -500 0 1 {name=ls52 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 -500 0 0 {name=MIN1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 -500 0 0 {name=ls53 lab=settled1}
+C {lab_pin.sym} 3740 -530 0 1 {name=ls54 lab=slewing1}
+C {lab_pin.sym} 3740 -470 0 1 {name=ls55 lab=vss}
+C {lab_pin.sym} 3740 -500 0 1 {name=ls56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -500 0 0 {name=MSW1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 -500 0 0 {name=ls57 lab=slewing1}
+C {lab_pin.sym} 3940 -530 0 1 {name=ls58 lab=ib1}
+C {lab_pin.sym} 3940 -470 0 1 {name=ls59 lab=slew1}
+C {lab_pin.sym} 3940 -500 0 1 {name=ls60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 -500 0 0 {name=MBS1 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 -500 0 0 {name=ls61 lab=vbo}
+C {lab_pin.sym} 4140 -530 0 1 {name=ls62 lab=slew1}
+C {lab_pin.sym} 4140 -470 0 1 {name=ls63 lab=vss}
+C {lab_pin.sym} 4140 -500 0 1 {name=ls64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -200 0 0 {name=MDA2 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -200 0 0 {name=ls65 lab=ib2}
+C {lab_pin.sym} 2740 -230 0 1 {name=ls66 lab=vdd}
+C {lab_pin.sym} 2740 -170 0 1 {name=ls67 lab=settled2_mid}
+C {lab_pin.sym} 2740 -200 0 1 {name=ls68 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -200 0 0 {name=MDB2 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 -200 0 0 {name=ls69 lab=ib2}
+C {lab_pin.sym} 2940 -230 0 1 {name=ls70 lab=settled2_mid}
+C {lab_pin.sym} 2940 -170 0 1 {name=ls71 lab=settled2}
+C {lab_pin.sym} 2940 -200 0 1 {name=ls72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -200 0 0 {name=MRF2 L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -200 0 0 {name=ls73 lab=vbo}
+C {lab_pin.sym} 3140 -230 0 1 {name=ls74 lab=settled2}
+C {lab_pin.sym} 3140 -170 0 1 {name=ls75 lab=vss}
+C {lab_pin.sym} 3140 -200 0 1 {name=ls76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -200 0 0 {name=MCL2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 -200 0 0 {name=ls77 lab=pd}
+C {lab_pin.sym} 3340 -230 0 1 {name=ls78 lab=settled2}
+C {lab_pin.sym} 3340 -170 0 1 {name=ls79 lab=vss}
+C {lab_pin.sym} 3340 -200 0 1 {name=ls80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 -200 0 0 {name=MIP2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 -200 0 0 {name=ls81 lab=settled2}
+C {lab_pin.sym} 3540 -230 0 1 {name=ls82 lab=vdd}
+C {lab_pin.sym} 3540 -170 0 1 {name=ls83 lab=slewing2}
+C {lab_pin.sym} 3540 -200 0 1 {name=ls84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 -200 0 0 {name=MIN2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 -200 0 0 {name=ls85 lab=settled2}
+C {lab_pin.sym} 3740 -230 0 1 {name=ls86 lab=slewing2}
+C {lab_pin.sym} 3740 -170 0 1 {name=ls87 lab=vss}
+C {lab_pin.sym} 3740 -200 0 1 {name=ls88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -200 0 0 {name=MSW2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 -200 0 0 {name=ls89 lab=slewing2}
+C {lab_pin.sym} 3940 -230 0 1 {name=ls90 lab=ib2}
+C {lab_pin.sym} 3940 -170 0 1 {name=ls91 lab=slew2}
+C {lab_pin.sym} 3940 -200 0 1 {name=ls92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 -200 0 0 {name=MBS2 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 -200 0 0 {name=ls93 lab=vbo}
+C {lab_pin.sym} 4140 -230 0 1 {name=ls94 lab=slew2}
+C {lab_pin.sym} 4140 -170 0 1 {name=ls95 lab=vss}
+C {lab_pin.sym} 4140 -200 0 1 {name=ls96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=MDA3 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 100 0 0 {name=ls97 lab=ib3}
+C {lab_pin.sym} 2740 70 0 1 {name=ls98 lab=vdd}
+C {lab_pin.sym} 2740 130 0 1 {name=ls99 lab=settled3_mid}
+C {lab_pin.sym} 2740 100 0 1 {name=ls100 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 100 0 0 {name=MDB3 L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 100 0 0 {name=ls101 lab=ib3}
+C {lab_pin.sym} 2940 70 0 1 {name=ls102 lab=settled3_mid}
+C {lab_pin.sym} 2940 130 0 1 {name=ls103 lab=settled3}
+C {lab_pin.sym} 2940 100 0 1 {name=ls104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 100 0 0 {name=MRF3 L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 100 0 0 {name=ls105 lab=vbo}
+C {lab_pin.sym} 3140 70 0 1 {name=ls106 lab=settled3}
+C {lab_pin.sym} 3140 130 0 1 {name=ls107 lab=vss}
+C {lab_pin.sym} 3140 100 0 1 {name=ls108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 100 0 0 {name=MCL3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 100 0 0 {name=ls109 lab=pd}
+C {lab_pin.sym} 3340 70 0 1 {name=ls110 lab=settled3}
+C {lab_pin.sym} 3340 130 0 1 {name=ls111 lab=vss}
+C {lab_pin.sym} 3340 100 0 1 {name=ls112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 100 0 0 {name=MIP3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 100 0 0 {name=ls113 lab=settled3}
+C {lab_pin.sym} 3540 70 0 1 {name=ls114 lab=vdd}
+C {lab_pin.sym} 3540 130 0 1 {name=ls115 lab=slewing3}
+C {lab_pin.sym} 3540 100 0 1 {name=ls116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 100 0 0 {name=MIN3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 100 0 0 {name=ls117 lab=settled3}
+C {lab_pin.sym} 3740 70 0 1 {name=ls118 lab=slewing3}
+C {lab_pin.sym} 3740 130 0 1 {name=ls119 lab=vss}
+C {lab_pin.sym} 3740 100 0 1 {name=ls120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 100 0 0 {name=MSW3 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 100 0 0 {name=ls121 lab=slewing3}
+C {lab_pin.sym} 3940 70 0 1 {name=ls122 lab=ib3}
+C {lab_pin.sym} 3940 130 0 1 {name=ls123 lab=slew3}
+C {lab_pin.sym} 3940 100 0 1 {name=ls124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 100 0 0 {name=MBS3 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 100 0 0 {name=ls125 lab=vbo}
+C {lab_pin.sym} 4140 70 0 1 {name=ls126 lab=slew3}
+C {lab_pin.sym} 4140 130 0 1 {name=ls127 lab=vss}
+C {lab_pin.sym} 4140 100 0 1 {name=ls128 lab=vss}

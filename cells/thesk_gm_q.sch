@@ -234,40 +234,40 @@ C {lab_pin.sym} 1080 130 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 1080 100 0 1 {name=l109 lab=vss}
 T {matches MCPA, MCPB} 1100 140 0 0 0.2 0.2 {}
 T {Load line fast start} 0 620 0 0 0.3 0.3 {}
-T {MSW adds the MBS current to bn while q is high, that is until MQN carries more
-than MQP, so the load gates rise with the tails. MQP and MQN are ratioed to
+T {MSW adds the MBS current to bn while bn_low is high, that is until MQN carries
+more than MQP, so the load gates rise with the tails. MQP and MQN are ratioed to
 MBLA and MNBA and must be resized with them.} 0 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 780 0 0 {name=MQPA L=8 W=3.8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 780 0 0 {name=MQPA L=8 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 780 0 0 {name=lq1 lab=ib}
 C {lab_pin.sym} 80 750 0 1 {name=lq2 lab=vdd}
-C {lab_pin.sym} 80 810 0 1 {name=lq3 lab=q_top}
+C {lab_pin.sym} 80 810 0 1 {name=lq3 lab=bn_low_top}
 C {lab_pin.sym} 80 780 0 1 {name=lq4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MQPB L=8 W=3.8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MQPB L=8 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 880 0 0 {name=lq5 lab=ib}
-C {lab_pin.sym} 80 850 0 1 {name=lq6 lab=q_top}
-C {lab_pin.sym} 80 910 0 1 {name=lq7 lab=q}
+C {lab_pin.sym} 80 850 0 1 {name=lq6 lab=bn_low_top}
+C {lab_pin.sym} 80 910 0 1 {name=lq7 lab=bn_low}
 C {lab_pin.sym} 80 880 0 1 {name=lq8 lab=vdd}
-T {0.47 of the load line current} 100 920 0 0 0.2 0.2 {}
+T {0.4 of the load line current} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=MQNA L=20 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 780 0 0 {name=lq9 lab=bn}
-C {lab_pin.sym} 360 750 0 1 {name=lq10 lab=q}
-C {lab_pin.sym} 360 810 0 1 {name=lq11 lab=q_mid}
+C {lab_pin.sym} 360 750 0 1 {name=lq10 lab=bn_low}
+C {lab_pin.sym} 360 810 0 1 {name=lq11 lab=bn_low_mid}
 C {lab_pin.sym} 360 780 0 1 {name=lq12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 880 0 0 {name=MQNB L=20 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 880 0 0 {name=lq13 lab=bn}
-C {lab_pin.sym} 360 850 0 1 {name=lq14 lab=q_mid}
+C {lab_pin.sym} 360 850 0 1 {name=lq14 lab=bn_low_mid}
 C {lab_pin.sym} 360 910 0 1 {name=lq15 lab=vss}
 C {lab_pin.sym} 360 880 0 1 {name=lq16 lab=vss}
 T {one MNBA finger, half the diode} 380 920 0 0 0.2 0.2 {}
@@ -276,7 +276,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 800 0 0 {name=lq17 lab=pd}
-C {lab_pin.sym} 640 770 0 1 {name=lq18 lab=q}
+C {lab_pin.sym} 640 770 0 1 {name=lq18 lab=bn_low}
 C {lab_pin.sym} 640 830 0 1 {name=lq19 lab=vss}
 C {lab_pin.sym} 640 800 0 1 {name=lq20 lab=vss}
 T {clamp} 660 840 0 0 0.2 0.2 {}
@@ -286,15 +286,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 800 0 0 {name=lq21 lab=ib}
 C {lab_pin.sym} 880 770 0 1 {name=lq22 lab=vdd}
-C {lab_pin.sym} 880 830 0 1 {name=lq23 lab=boost}
+C {lab_pin.sym} 880 830 0 1 {name=lq23 lab=bn_boost}
 C {lab_pin.sym} 880 800 0 1 {name=lq24 lab=vdd}
 T {about 12 times the line current} 900 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 800 0 0 {name=MSW L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 800 0 0 {name=lq25 lab=q}
-C {lab_pin.sym} 1160 770 0 1 {name=lq26 lab=boost}
+C {lab_pin.sym} 1120 800 0 0 {name=lq25 lab=bn_low}
+C {lab_pin.sym} 1160 770 0 1 {name=lq26 lab=bn_boost}
 C {lab_pin.sym} 1160 830 0 1 {name=lq27 lab=bn}
 C {lab_pin.sym} 1160 800 0 1 {name=lq28 lab=vss}
-T {lvt, passes bn up to its final value at ss_cold} 1180 840 0 0 0.2 0.2 {}
+T {lvt for follower headroom at ss_cold} 1180 840 0 0 0.2 0.2 {}

@@ -9,8 +9,11 @@
 * ----------------------------------------------------------------------------
 xpdinv  pd      vss vss vdd vdd pdb_buf sky130_fd_sc_hd__inv_2
 xpdbuf  pdb_buf vss vss vdd vdd pd_buf  sky130_fd_sc_hd__inv_2
-xrstinv rst     vss vss vdd vdd rstb_buf sky130_fd_sc_hd__inv_2
-xrstbuf rstb_buf vss vss vdd vdd rst_buf sky130_fd_sc_hd__inv_2
+* rstb_buf is taken after rst_buf, so that the vcm switches in thesk_reset
+* release their charge as their dummies take it up.
+xrstinv rst     vss vss vdd vdd rst_mid  sky130_fd_sc_hd__inv_2
+xrstbuf rst_mid vss vss vdd vdd rst_buf  sky130_fd_sc_hd__inv_2
+xrstinb rst_buf vss vss vdd vdd rstb_buf sky130_fd_sc_hd__inv_2
 xt0buf  t0      vss vss vdd vdd t0_buf  sky130_fd_sc_hd__buf_1
 xt1buf  t1      vss vss vdd vdd t1_buf  sky130_fd_sc_hd__buf_1
 xt2buf  t2      vss vss vdd vdd t2_buf  sky130_fd_sc_hd__buf_1
