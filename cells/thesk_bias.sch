@@ -363,8 +363,9 @@ C {lab_pin.sym} 2020 790 0 1 {name=l109 lab=vss}
 T {W/L 4/4, copy of MN4} 2110 720 0 0 0.2 0.2 {}
 T {Fast slew of the gm tail lines} 2700 -1000 0 0 0.3 0.3 {}
 T {Each gm tail line ibN is pulled down by MBSN as well while its replica MDAN, MDBN
-carries less than MRFN, that is until the tails conduct about half their current.
-The rest is left to the mirror, so the line never passes its final value.} 2700 -960 0 0 0.2 0.2 {}
+carries less than MRFN, that is until the tails conduct a quarter of their current.
+The rest is left to the mirror, so the line never passes its final value.
+MDAN and MDBN are ratioed to MB1 and MB2 of the gm cells and must follow them.} 2700 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 -800 0 0 {name=MDA0 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -381,7 +382,7 @@ C {lab_pin.sym} 2900 -800 0 0 {name=ls5 lab=ib0}
 C {lab_pin.sym} 2940 -830 0 1 {name=ls6 lab=settled0_mid}
 C {lab_pin.sym} 2940 -770 0 1 {name=ls7 lab=settled0}
 C {lab_pin.sym} 2940 -800 0 1 {name=ls8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 -800 0 0 {name=MRF0 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -800 0 0 {name=MRF0 L=8 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -430,7 +431,7 @@ C {lab_pin.sym} 4140 -830 0 1 {name=ls30 lab=slew0}
 C {lab_pin.sym} 4140 -770 0 1 {name=ls31 lab=vss}
 C {lab_pin.sym} 4140 -800 0 1 {name=ls32 lab=vss}
 T {replica stack at a quarter of the gm bias density} 2740 -760 0 0 0.2 0.2 {}
-T {1/8 of MN12} 3140 -760 0 0 0.2 0.2 {}
+T {1/16 of MN12} 3140 -760 0 0 0.2 0.2 {}
 T {clamp} 3340 -760 0 0 0.2 0.2 {}
 T {inverter} 3540 -760 0 0 0.2 0.2 {}
 T {W/L four times MN12} 4140 -760 0 0 0.2 0.2 {}
@@ -450,7 +451,7 @@ C {lab_pin.sym} 2900 -500 0 0 {name=ls37 lab=ib1}
 C {lab_pin.sym} 2940 -530 0 1 {name=ls38 lab=settled1_mid}
 C {lab_pin.sym} 2940 -470 0 1 {name=ls39 lab=settled1}
 C {lab_pin.sym} 2940 -500 0 1 {name=ls40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 -500 0 0 {name=MRF1 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -500 0 0 {name=MRF1 L=8 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -514,7 +515,7 @@ C {lab_pin.sym} 2900 -200 0 0 {name=ls69 lab=ib2}
 C {lab_pin.sym} 2940 -230 0 1 {name=ls70 lab=settled2_mid}
 C {lab_pin.sym} 2940 -170 0 1 {name=ls71 lab=settled2}
 C {lab_pin.sym} 2940 -200 0 1 {name=ls72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 -200 0 0 {name=MRF2 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -200 0 0 {name=MRF2 L=8 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -578,7 +579,7 @@ C {lab_pin.sym} 2900 100 0 0 {name=ls101 lab=ib3}
 C {lab_pin.sym} 2940 70 0 1 {name=ls102 lab=settled3_mid}
 C {lab_pin.sym} 2940 130 0 1 {name=ls103 lab=settled3}
 C {lab_pin.sym} 2940 100 0 1 {name=ls104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 100 0 0 {name=MRF3 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3120 100 0 0 {name=MRF3 L=8 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -242,10 +242,11 @@ C {lab_pin.sym} 1080 130 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 1080 100 0 1 {name=l109 lab=vss}
 T {matches MCPA, MCPB} 1100 140 0 0 0.2 0.2 {}
 T {Load line fast start} 0 620 0 0 0.3 0.3 {}
-T {MSW adds the MBS current to bn while bn_low is high, that is until MQN carries
-more than MQP, so the load gates rise with the tails. MQP and MQN are ratioed to
-MBLA and MNBA and must be resized with them.} 0 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 780 0 0 {name=MQPA L=8 W=3.2 nf=1 mult=1
+T {MSW adds the MBS current to bn while bn_low is high, that is until the diode
+carries half the line current (MQN against MQP), so the load gates rise with
+the tails. MQP and MQN are ratioed to MBLA and MNBA and must be resized with
+them, or bn_low stays high and MSW holds bn above its value.} 0 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 780 0 0 {name=MQPA L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -253,7 +254,7 @@ C {lab_pin.sym} 40 780 0 0 {name=lq1 lab=ib}
 C {lab_pin.sym} 80 750 0 1 {name=lq2 lab=vdd}
 C {lab_pin.sym} 80 810 0 1 {name=lq3 lab=bn_low_top}
 C {lab_pin.sym} 80 780 0 1 {name=lq4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MQPB L=8 W=3.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MQPB L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -261,7 +262,7 @@ C {lab_pin.sym} 40 880 0 0 {name=lq5 lab=ib}
 C {lab_pin.sym} 80 850 0 1 {name=lq6 lab=bn_low_top}
 C {lab_pin.sym} 80 910 0 1 {name=lq7 lab=bn_low}
 C {lab_pin.sym} 80 880 0 1 {name=lq8 lab=vdd}
-T {0.4 of the load line current} 100 920 0 0 0.2 0.2 {}
+T {a quarter of the load line current} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=MQNA L=20 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
