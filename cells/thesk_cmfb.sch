@@ -18,7 +18,7 @@ C {iopin.sym} -260 -380 0 0 {name=p7 lab=ib}
 C {ipin.sym} -240 -350 0 0 {name=p8 lab=pd}
 C {ipin.sym} -240 -320 0 0 {name=p9 lab=pdb}
 T {Bias reference} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 40 -540 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 80 -510 0 1 {name=l2 lab=ib_mid}
 C {lab_pin.sym} 80 -570 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 80 -540 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 80 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 80 -300 0 1 {name=l12 lab=vdd}
 T {clamp} 100 -260 0 0 0.2 0.2 {}
 T {Tails} 400 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 440 -540 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 480 -510 0 1 {name=l14 lab=tail_p_mid}
 C {lab_pin.sym} 480 -570 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 480 -540 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 440 -440 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 480 -410 0 1 {name=l18 lab=tail_p}
 C {lab_pin.sym} 480 -470 0 1 {name=l19 lab=tail_p_mid}
 C {lab_pin.sym} 480 -440 0 1 {name=l20 lab=vdd}
-T {2.5 uA, copy of the reference} 500 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=8 W=8 nf=1 mult=1
+T {5 uA, low saturation voltage for ss_cold} 500 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 840 -540 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 880 -510 0 1 {name=l22 lab=tail_n_mid}
 C {lab_pin.sym} 880 -570 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 -540 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 880 -470 0 1 {name=l27 lab=tail_n_mid}
 C {lab_pin.sym} 880 -440 0 1 {name=l28 lab=vdd}
 T {matches MTPA, MTPB} 900 -400 0 0 0.2 0.2 {}
 T {Sense pairs, outputs against vcm} 400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=MSP L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=MSP L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 440 -240 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 480 -210 0 1 {name=l30 lab=sense}
 C {lab_pin.sym} 480 -270 0 1 {name=l31 lab=tail_p}
 C {lab_pin.sym} 480 -240 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MRP L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MRP L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 640 -240 0 0 {name=l33 lab=vcm}
 C {lab_pin.sym} 680 -210 0 1 {name=l34 lab=cmo}
 C {lab_pin.sym} 680 -270 0 1 {name=l35 lab=tail_p}
 C {lab_pin.sym} 680 -240 0 1 {name=l36 lab=vdd}
-T {weak inversion for gain, 1.25 uA} 500 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MSN L=1 W=10 nf=2 mult=1
+T {strong inversion, 0.15 V, linear over the output swing} 500 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MSN L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 840 -240 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 880 -210 0 1 {name=l38 lab=sense}
 C {lab_pin.sym} 880 -270 0 1 {name=l39 lab=tail_n}
 C {lab_pin.sym} 880 -240 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=MRN L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=MRN L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1080 -270 0 1 {name=l43 lab=tail_n}
 C {lab_pin.sym} 1080 -240 0 1 {name=l44 lab=vdd}
 T {matches MSP, MRP} 900 -200 0 0 0.2 0.2 {}
 T {Diode loads} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MDSA L=20 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MDSA L=8 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -123,38 +123,38 @@ C {lab_pin.sym} 440 0 0 0 {name=l45 lab=sense}
 C {lab_pin.sym} 480 -30 0 1 {name=l46 lab=sense}
 C {lab_pin.sym} 480 30 0 1 {name=l47 lab=sense_mid}
 C {lab_pin.sym} 480 0 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MDSB L=20 W=6 nf=2 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 140 0 0 {name=RDS1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 110 0 1 {name=l49 lab=sense_mid}
+C {lab_pin.sym} 460 170 0 1 {name=l50 lab=ds1}
+C {lab_pin.sym} 440 140 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 140 0 0 {name=RDS2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 110 0 1 {name=l52 lab=ds1}
+C {lab_pin.sym} 560 170 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 540 140 0 0 {name=l54 lab=vss}
+T {matches the output diode} 500 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MDOA L=8 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 100 0 0 {name=l49 lab=sense}
-C {lab_pin.sym} 480 70 0 1 {name=l50 lab=sense_mid}
-C {lab_pin.sym} 480 130 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 480 100 0 1 {name=l52 lab=vss}
-T {matches the output diode} 500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MDOA L=20 W=6 nf=2 mult=1
+C {lab_pin.sym} 840 0 0 0 {name=l55 lab=cmo}
+C {lab_pin.sym} 880 -30 0 1 {name=l56 lab=cmo}
+C {lab_pin.sym} 880 30 0 1 {name=l57 lab=cmo_mid}
+C {lab_pin.sym} 880 0 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 140 0 0 {name=RDO1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 860 110 0 1 {name=l59 lab=cmo_mid}
+C {lab_pin.sym} 860 170 0 1 {name=l60 lab=do1}
+C {lab_pin.sym} 840 140 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 140 0 0 {name=RDO2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 110 0 1 {name=l62 lab=do1}
+C {lab_pin.sym} 960 170 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 940 140 0 0 {name=l64 lab=vss}
+T {5 uA, replica of two cmc fingers and their resistor} 900 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 0 0 0 {name=l53 lab=cmo}
-C {lab_pin.sym} 880 -30 0 1 {name=l54 lab=cmo}
-C {lab_pin.sym} 880 30 0 1 {name=l55 lab=cmo_mid}
-C {lab_pin.sym} 880 0 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=MDOB L=20 W=6 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 100 0 0 {name=l57 lab=cmo}
-C {lab_pin.sym} 880 70 0 1 {name=l58 lab=cmo_mid}
-C {lab_pin.sym} 880 130 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 880 100 0 1 {name=l60 lab=vss}
-T {2.5 uA, twice a controlled load finger} 900 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 100 0 0 {name=l61 lab=pd}
-C {lab_pin.sym} 1080 70 0 1 {name=l62 lab=cmo}
-C {lab_pin.sym} 1080 130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1080 100 0 1 {name=l64 lab=vss}
-T {clamp} 1100 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 0 0 0 {name=l65 lab=pd}
+C {lab_pin.sym} 1280 -30 0 1 {name=l66 lab=cmo}
+C {lab_pin.sym} 1280 30 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1280 0 0 1 {name=l68 lab=vss}
+T {clamp} 1300 40 0 0 0.2 0.2 {}

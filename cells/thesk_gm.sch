@@ -19,7 +19,7 @@ C {iopin.sym} -260 -350 0 0 {name=p8 lab=ib}
 C {ipin.sym} -240 -320 0 0 {name=p9 lab=pd}
 C {ipin.sym} -240 -290 0 0 {name=p10 lab=pdb}
 T {Bias reference} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 40 -540 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 80 -510 0 1 {name=l2 lab=ib_mid}
 C {lab_pin.sym} 80 -570 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 80 -540 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 40 -440 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 80 -410 0 1 {name=l6 lab=ib}
 C {lab_pin.sym} 80 -470 0 1 {name=l7 lab=ib_mid}
 C {lab_pin.sym} 80 -440 0 1 {name=l8 lab=vdd}
-T {diode stack, 2.5 uA from the bias} 100 -400 0 0 0.2 0.2 {}
+T {diode stack, 2.5 uA from the bias, 8 um fingers as in the tails} 100 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -300 0 0 {name=MPU L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ C {lab_pin.sym} 80 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 80 -300 0 1 {name=l12 lab=vdd}
 T {clamp, small to keep ib light} 100 -260 0 0 0.2 0.2 {}
 T {Split tails} 400 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=8 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 440 -540 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 480 -510 0 1 {name=l14 lab=tail_p_mid}
 C {lab_pin.sym} 480 -570 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 480 -540 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=8 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 440 -440 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 480 -410 0 1 {name=l18 lab=src_p}
 C {lab_pin.sym} 480 -470 0 1 {name=l19 lab=tail_p_mid}
 C {lab_pin.sym} 480 -440 0 1 {name=l20 lab=vdd}
-T {5 uA at 0.24 V saturation, 256 um2 for offset} 500 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=8 W=16 nf=2 mult=1
+T {5 uA, 0.13 V saturation keeps ss_cold in saturation at the peak} 500 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 840 -540 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 880 -510 0 1 {name=l22 lab=tail_n_mid}
 C {lab_pin.sym} 880 -570 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 -540 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=8 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 880 -470 0 1 {name=l27 lab=tail_n_mid}
 C {lab_pin.sym} 880 -440 0 1 {name=l28 lab=vdd}
 T {matches MTPA, MTPB} 900 -400 0 0 0.2 0.2 {}
 T {Input pair, well at vdd} 400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=M1 L=4 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=M1 L=6 W=120 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 440 -240 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 480 -210 0 1 {name=l30 lab=outn}
 C {lab_pin.sym} 480 -270 0 1 {name=l31 lab=src_p}
 C {lab_pin.sym} 480 -240 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=M2 L=4 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=M2 L=6 W=120 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 840 -240 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 880 -210 0 1 {name=l34 lab=outp}
 C {lab_pin.sym} 880 -270 0 1 {name=l35 lab=src_n}
 C {lab_pin.sym} 880 -240 0 1 {name=l36 lab=vdd}
-T {weak inversion, 320 um2 for offset and flicker} 500 -200 0 0 0.2 0.2 {}
+T {weak inversion, L 6 for output resistance} 500 -200 0 0 0.2 0.2 {}
 T {Degeneration, seven units} 1200 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1240 -520 0 0 {name=RS1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 -550 0 1 {name=l37 lab=src_p}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1840 -490 0 1 {name=l56 lab=src_n}
 C {lab_pin.sym} 1820 -520 0 0 {name=l57 lab=vss}
 T {7 x 15.6 kOhm at W 1.41, sets Gm with the pair's 2/gm} 1240 -450 0 0 0.2 0.2 {}
 T {Load bias} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -40 0 0 {name=MBLA L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -40 0 0 {name=MBLA L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,107 +137,128 @@ C {lab_pin.sym} 40 -40 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 80 -10 0 1 {name=l59 lab=bl_p_mid}
 C {lab_pin.sym} 80 -70 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 80 -40 0 1 {name=l61 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MBLB L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MBLB L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 60 0 0 {name=l62 lab=ib}
-C {lab_pin.sym} 80 90 0 1 {name=l63 lab=bn}
+C {lab_pin.sym} 80 90 0 1 {name=l63 lab=bc}
 C {lab_pin.sym} 80 30 0 1 {name=l64 lab=bl_p_mid}
 C {lab_pin.sym} 80 60 0 1 {name=l65 lab=vdd}
 T {copies the reference, 2.5 uA} 100 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 200 0 0 {name=MNBA L=20 W=6 nf=2 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 200 0 0 {name=RSH1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 60 170 0 1 {name=l66 lab=bc}
+C {lab_pin.sym} 60 230 0 1 {name=l67 lab=sh1}
+C {lab_pin.sym} 40 200 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 160 200 0 0 {name=RSH2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 170 0 1 {name=l69 lab=sh1}
+C {lab_pin.sym} 160 230 0 1 {name=l70 lab=sh2}
+C {lab_pin.sym} 140 200 0 0 {name=l71 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 200 0 0 {name=RSH3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 170 0 1 {name=l72 lab=sh2}
+C {lab_pin.sym} 260 230 0 1 {name=l73 lab=bn}
+C {lab_pin.sym} 240 200 0 0 {name=l74 lab=vss}
+T {cascode gate 3 units above bn} 20 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 360 0 0 {name=MNBA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 200 0 0 {name=l66 lab=bn}
-C {lab_pin.sym} 80 170 0 1 {name=l67 lab=bn}
-C {lab_pin.sym} 80 230 0 1 {name=l68 lab=bn_mid}
-C {lab_pin.sym} 80 200 0 1 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 60 300 0 0 {name=MNBB L=20 W=6 nf=2 mult=1
+C {lab_pin.sym} 40 360 0 0 {name=l75 lab=bn}
+C {lab_pin.sym} 80 330 0 1 {name=l76 lab=bn}
+C {lab_pin.sym} 80 390 0 1 {name=l77 lab=bn_mid}
+C {lab_pin.sym} 80 360 0 1 {name=l78 lab=vss}
+T {replica of one load finger at half current} 100 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 500 0 0 {name=RNB1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 60 470 0 1 {name=l79 lab=bn_mid}
+C {lab_pin.sym} 60 530 0 1 {name=l80 lab=nb1}
+C {lab_pin.sym} 40 500 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 160 500 0 0 {name=RNB2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 470 0 1 {name=l82 lab=nb1}
+C {lab_pin.sym} 160 530 0 1 {name=l83 lab=nb2}
+C {lab_pin.sym} 140 500 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 500 0 0 {name=RNB3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 470 0 1 {name=l85 lab=nb2}
+C {lab_pin.sym} 260 530 0 1 {name=l86 lab=nb3}
+C {lab_pin.sym} 240 500 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 360 500 0 0 {name=RNB4 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 470 0 1 {name=l88 lab=nb3}
+C {lab_pin.sym} 360 530 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 340 500 0 0 {name=l90 lab=vss}
+T {4 units, twice the load resistor} 20 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 660 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 300 0 0 {name=l70 lab=bn}
-C {lab_pin.sym} 80 270 0 1 {name=l71 lab=bn_mid}
-C {lab_pin.sym} 80 330 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} 80 300 0 1 {name=l73 lab=vss}
-T {diode stack, two load fingers} 100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 440 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
+C {lab_pin.sym} 40 660 0 0 {name=l91 lab=pd}
+C {lab_pin.sym} 80 630 0 1 {name=l92 lab=bn}
+C {lab_pin.sym} 80 690 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 80 660 0 1 {name=l94 lab=vss}
+T {clamp} 100 700 0 0 0.2 0.2 {}
+T {Loads, cascode over a fixed and a cmc finger on a shared resistor} 400 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MKP L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 440 0 0 {name=l74 lab=pd}
-C {lab_pin.sym} 80 410 0 1 {name=l75 lab=bn}
-C {lab_pin.sym} 80 470 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 80 440 0 1 {name=l77 lab=vss}
-T {clamp} 100 480 0 0 0.2 0.2 {}
-T {Loads, three fingers fixed and one on cmc} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MLPA L=20 W=9 nf=3 mult=1
+C {lab_pin.sym} 440 0 0 0 {name=l95 lab=bc}
+C {lab_pin.sym} 480 -30 0 1 {name=l96 lab=outp}
+C {lab_pin.sym} 480 30 0 1 {name=l97 lab=load_p_top}
+C {lab_pin.sym} 480 0 0 1 {name=l98 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 120 0 0 {name=MLPA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l78 lab=bn}
-C {lab_pin.sym} 480 -30 0 1 {name=l79 lab=outp}
-C {lab_pin.sym} 480 30 0 1 {name=l80 lab=load_p_mid}
-C {lab_pin.sym} 480 0 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MLPB L=20 W=9 nf=3 mult=1
+C {lab_pin.sym} 440 120 0 0 {name=l99 lab=bn}
+C {lab_pin.sym} 480 90 0 1 {name=l100 lab=load_p_top}
+C {lab_pin.sym} 480 150 0 1 {name=l101 lab=load_p_mid}
+C {lab_pin.sym} 480 120 0 1 {name=l102 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 120 0 0 {name=MCPA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 100 0 0 {name=l82 lab=bn}
-C {lab_pin.sym} 480 70 0 1 {name=l83 lab=load_p_mid}
-C {lab_pin.sym} 480 130 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 480 100 0 1 {name=l85 lab=vss}
-T {3.75 uA at 0.24 V saturation, 360 um2} 500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MCPA L=20 W=3 nf=1 mult=1
+C {lab_pin.sym} 640 120 0 0 {name=l103 lab=cmc}
+C {lab_pin.sym} 680 90 0 1 {name=l104 lab=load_p_top}
+C {lab_pin.sym} 680 150 0 1 {name=l105 lab=load_p_mid}
+C {lab_pin.sym} 680 120 0 1 {name=l106 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 260 0 0 {name=RLP1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 230 0 1 {name=l107 lab=load_p_mid}
+C {lab_pin.sym} 460 290 0 1 {name=l108 lab=lp1}
+C {lab_pin.sym} 440 260 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 260 0 0 {name=RLP2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 230 0 1 {name=l110 lab=lp1}
+C {lab_pin.sym} 560 290 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 540 260 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MKN L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 0 0 0 {name=l86 lab=cmc}
-C {lab_pin.sym} 680 -30 0 1 {name=l87 lab=outp}
-C {lab_pin.sym} 680 30 0 1 {name=l88 lab=cmc_p_mid}
-C {lab_pin.sym} 680 0 0 1 {name=l89 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 100 0 0 {name=MCPB L=20 W=3 nf=1 mult=1
+C {lab_pin.sym} 840 0 0 0 {name=l113 lab=bc}
+C {lab_pin.sym} 880 -30 0 1 {name=l114 lab=outn}
+C {lab_pin.sym} 880 30 0 1 {name=l115 lab=load_n_top}
+C {lab_pin.sym} 880 0 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 120 0 0 {name=MLNA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 100 0 0 {name=l90 lab=cmc}
-C {lab_pin.sym} 680 70 0 1 {name=l91 lab=cmc_p_mid}
-C {lab_pin.sym} 680 130 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 680 100 0 1 {name=l93 lab=vss}
-T {1.25 uA, small gate for the CMFB pole} 700 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MLNA L=20 W=9 nf=3 mult=1
+C {lab_pin.sym} 840 120 0 0 {name=l117 lab=bn}
+C {lab_pin.sym} 880 90 0 1 {name=l118 lab=load_n_top}
+C {lab_pin.sym} 880 150 0 1 {name=l119 lab=load_n_mid}
+C {lab_pin.sym} 880 120 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 120 0 0 {name=MCNA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 0 0 0 {name=l94 lab=bn}
-C {lab_pin.sym} 880 -30 0 1 {name=l95 lab=outn}
-C {lab_pin.sym} 880 30 0 1 {name=l96 lab=load_n_mid}
-C {lab_pin.sym} 880 0 0 1 {name=l97 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=MLNB L=20 W=9 nf=3 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 100 0 0 {name=l98 lab=bn}
-C {lab_pin.sym} 880 70 0 1 {name=l99 lab=load_n_mid}
-C {lab_pin.sym} 880 130 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 880 100 0 1 {name=l101 lab=vss}
-T {matches MLPA, MLPB} 900 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=MCNA L=20 W=3 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 0 0 0 {name=l102 lab=cmc}
-C {lab_pin.sym} 1080 -30 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 1080 30 0 1 {name=l104 lab=cmc_n_mid}
-C {lab_pin.sym} 1080 0 0 1 {name=l105 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MCNB L=20 W=3 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 100 0 0 {name=l106 lab=cmc}
-C {lab_pin.sym} 1080 70 0 1 {name=l107 lab=cmc_n_mid}
-C {lab_pin.sym} 1080 130 0 1 {name=l108 lab=vss}
-C {lab_pin.sym} 1080 100 0 1 {name=l109 lab=vss}
-T {matches MCPA, MCPB} 1100 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 120 0 0 {name=l121 lab=cmc}
+C {lab_pin.sym} 1080 90 0 1 {name=l122 lab=load_n_top}
+C {lab_pin.sym} 1080 150 0 1 {name=l123 lab=load_n_mid}
+C {lab_pin.sym} 1080 120 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 260 0 0 {name=RLN1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 860 230 0 1 {name=l125 lab=load_n_mid}
+C {lab_pin.sym} 860 290 0 1 {name=l126 lab=ln1}
+C {lab_pin.sym} 840 260 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 260 0 0 {name=RLN2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 230 0 1 {name=l128 lab=ln1}
+C {lab_pin.sym} 960 290 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 940 260 0 0 {name=l130 lab=vss}
+T {wide cascode, 2.5 uA fingers in weak inversion} 500 40 0 0 0.2 0.2 {}
+T {matches the p side} 900 40 0 0 0.2 0.2 {}
+T {2 x 15.6 kOhm, 0.16 V at tt} 500 310 0 0 0.2 0.2 {}
