@@ -56,15 +56,35 @@ current_deck supply "Thesk supply current, running" idd_ua 60 \
 current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}} {{vdd}}
 
 # ----------------------------------------------------------------------------
-# Common-mode loop gain of both integrators, codes 0 and 7
+# Common-mode loops of both integrators, codes 0 and 7
 # ----------------------------------------------------------------------------
 # thesk_core joins cmo and cmc, so this bench builds the filter from its
-# integrators and opens each loop at the gate side with a series source.
-# The driving side, cmo, is a diode and the gate side draws no current, so
-# the injected voltage gives the loop gain directly.
-set breakout {
+# integrators and places a Tian probe at each join. cmo is a diode, so a
+# series source alone would read the loop gain only if the gate side loaded
+# it far less than it does; Tian's probe (a voltage run and a current run at
+# the same point) gives the return ratio whatever the two impedances are.
+
+# Wire loads of thesk_core, read from its own netlist so that they cannot
+# drift. The joined cm nets of the core are the cmc side of each probe.
+proc wire_loads {} {
+    set path [file join $tb::root spice thesk_core.spice]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set loads ""
+    foreach {line name node value} [regexp -all -inline -line {^(cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$} $text] {
+        set node [string map {cm_a cmc_a cm_b cmc_b} $node]
+        append loads [format "%-9s %-9s 0 %s\n" $name $node $value]
+    }
+    if {$loads eq ""} {
+        error "no wire loads found in $path"
+    }
+    return $loads
+}
+
+set breakout "
 * ----------------------------------------------------------------------------
-* Filter with the common-mode loops opened
+* Filter with a probe in each common-mode loop
 * ----------------------------------------------------------------------------
 xpdinv   pd       0 0 vdd vdd pdb_buf  sky130_fd_sc_hd__inv_2
 xpdbuf   pdb_buf  0 0 vdd vdd pd_buf   sky130_fd_sc_hd__inv_2
@@ -81,46 +101,144 @@ xinta    vdd 0 inp inn outn outp v1p v1n vcm cmo_a cmc_a
 xintb    vdd 0 v1p v1n outn outp outp outn vcm cmo_b cmc_b
 + ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
 + thesk_integ_b
-vbreak_a cmc_a cmo_a dc 0 ac 1
-vbreak_b cmc_b cmo_b dc 0 ac 0
-cload_p  outp 0 1p
-cload_n  outn 0 1p
-}
+vprobe_a cmc_a    cmo_a dc 0 ac 0
+iprobe_a 0        cmc_a dc 0 ac 0
+vprobe_b cmc_b    cmo_b dc 0 ac 0
+iprobe_b 0        cmc_b dc 0 ac 0
+cload_p  outp     0 1p
+cload_n  outn     0 1p
+
+* Wire loads as in thesk_core
+[wire_loads]"
 set fixture [tb::fixture]
 set fixture [string range $fixture 0 [string first "* Macro and its loads" $fixture]-1]
 regsub -all -line {^\* -+$\n$} $fixture {} fixture
 
+# Each loop at each code gives its gain at 10 Hz, its phase there wrapped
+# into (-180, 180], and the idle common-mode error of its node from the
+# operating point with the probes at zero. Where the real part of T at 10 Hz
+# is negative, as in a loop closed with positive feedback, the gain prints as
+# minus its magnitude in dB. A margin is read only where T at 10 Hz is above
+# 0 dB with its phase within 45 deg of 0; any other loop prints a margin of 0.
 set control ".control
 let supply = @vddio\[dc\]
 "
+set run 0
 foreach code {0 7} {
     lassign [tb::code_levels $code 1] t0 t1 t2
     append control "
 alter vt0 dc=[expr {$t0 * 1.0}]*supply
 alter vt1 dc=[expr {$t1 * 1.0}]*supply
 alter vt2 dc=[expr {$t2 * 1.0}]*supply
+op
+let cm_error_mv = 1000*((v(v1p)+v(v1n))/2-v(vcm))
+print cm_error_mv
+let cm_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
+print cm_error_mv
 "
-    foreach {loop other} {a b b a} {
+    foreach loop {a b} {
+        set voltage [incr run]
+        set current [incr run]
+        set id $loop$code
         append control "
-alter @vbreak_$loop\[acmag\]=1
-alter @vbreak_$other\[acmag\]=0
-ac dec 50 100 100meg
-let loop_$loop$code = -v(cmo_$loop)/v(cmc_$loop)
-let mag_$loop$code = db(loop_$loop$code)
-let phase_$loop$code = cph(loop_$loop$code)*180/pi
-meas ac unity_$loop$code when mag_$loop$code=0 fall=1
-meas ac crossing_$loop$code find phase_$loop$code at=unity_$loop$code
-let pm_deg = 180+crossing_$loop$code
-print unity_$loop$code
+alter @vprobe_$loop\[acmag\]=1
+alter @iprobe_$loop\[acmag\]=0
+ac dec 50 10 100meg
+alter @vprobe_$loop\[acmag\]=0
+alter @iprobe_$loop\[acmag\]=1
+ac dec 50 10 100meg
+let v1 = ac$voltage.v(cmc_$loop)
+let i1 = ac$voltage.i(vprobe_$loop)
+let v2 = ac$current.v(cmc_$loop)
+let i2 = ac$current.i(vprobe_$loop)
+let t_$id = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+let mag_$id = db(t_$id)
+let phase_$id = cph(t_$id)*180/pi
+alter @iprobe_$loop\[acmag\]=0
+meas ac dc_mag_$id find mag_$id at=10
+let re_$id = real(t_$id)
+meas ac dc_real_$id find re_$id at=10
+meas ac dc_phase_$id find phase_$id at=10
+let turns_$id = floor((dc_phase_$id+180)/360)
+let wrapped_$id = dc_phase_$id-360*turns_$id
+if wrapped_$id le -180
+  let wrapped_$id = wrapped_$id+360
+end
+let loop_gain_db = dc_mag_$id*(dc_real_$id gt 0)-abs(dc_mag_$id)*(dc_real_$id le 0)
+print loop_gain_db
+print wrapped_$id
+let pm_deg = 0
+if (dc_mag_$id gt 0) and (abs(wrapped_$id) lt 45)
+  meas ac unity_$id when mag_$id=0 fall=1
+  meas ac crossing_$id find phase_$id at=unity_$id
+  let pm_deg = 180+crossing_$id-360*turns_$id
+  print unity_$id
+end
 print pm_deg
 "
     }
 }
 append control ".endc\n"
 
-deck cmfb "Thesk common-mode loop stability" "[tb::levels]
+deck cmfb "Thesk common-mode loop gain, error and stability" "[tb::levels]
 $fixture$breakout
 $control"
+
+# ----------------------------------------------------------------------------
+# Transconductance and output resistance of each gm cell
+# ----------------------------------------------------------------------------
+# Each cell runs from the real bias with its own CMFB on cmc, inputs at 0.6 V
+# and both outputs held at vcm by sources whose currents are read. Gm is the
+# differential output current per volt of differential input. The output
+# resistance per side comes from a differential drive of the outputs, so
+# that the CMFB sees no common mode and leaves cmc still.
+deck gmcell "Thesk gm cells, Gm and output resistance" "
+* ----------------------------------------------------------------------------
+* Supplies, bias and inputs
+* ----------------------------------------------------------------------------
+vdd      vdd     0 {vdd}
+vpdb     pdb     0 {vdd}
+vcm      vcm     0 0.6
+xbias    vdd 0 0 pdb 0 ib_unit ib_damping ib_cmfb_unit ib_cmfb_damping vdd vdd
++ thesk_bias
+vin_dm   in_dm   0 dc 0 ac 1
+ein_p    inp     vcm in_dm 0  0.5
+ein_n    inn     vcm in_dm 0 -0.5
+
+* ----------------------------------------------------------------------------
+* Cells under test, outputs held at vcm
+* ----------------------------------------------------------------------------
+xunit    vdd 0 inp inn unit_p unit_n cmc_unit ib_unit 0 pdb thesk_gm
+xcmfb_u  vdd 0 unit_p unit_n vcm cmc_unit ib_cmfb_unit 0 pdb thesk_cmfb
+vunit_p  unit_p  vcm dc 0 ac 0
+vunit_n  unit_n  vcm dc 0 ac 0
+xdamping vdd 0 inp inn damping_p damping_n cmc_damping ib_damping 0 pdb thesk_gm_q
+xcmfb_d  vdd 0 damping_p damping_n vcm cmc_damping ib_cmfb_damping 0 pdb thesk_cmfb
+vdamp_p  damping_p vcm dc 0 ac 0
+vdamp_n  damping_n vcm dc 0 ac 0
+
+.control
+ac lin 1 10 10
+let gm_unit_us = 1e6*abs(i(vunit_p)-i(vunit_n))
+let gm_damping_us = 1e6*abs(i(vdamp_p)-i(vdamp_n))
+print gm_unit_us gm_damping_us
+
+alter vin_dm acmag=0
+alter vunit_p acmag=0.5
+alter vunit_n acmag=-0.5
+alter vdamp_p acmag=0.5
+alter vdamp_n acmag=-0.5
+ac lin 1 10 10
+let rout_unit_mohm = 0.5e-6/abs(i(vunit_p))
+print rout_unit_mohm
+let rout_unit_mohm = 0.5e-6/abs(i(vunit_n))
+print rout_unit_mohm
+let rout_damping_mohm = 0.5e-6/abs(i(vdamp_p))
+print rout_damping_mohm
+let rout_damping_mohm = 0.5e-6/abs(i(vdamp_n))
+print rout_damping_mohm
+.endc
+"
 
 # ----------------------------------------------------------------------------
 # Bias start-up with the real cells as load
