@@ -115,7 +115,7 @@ C {lab_pin.sym} 1080 -270 0 1 {name=l43 lab=tail_n}
 C {lab_pin.sym} 1080 -240 0 1 {name=l44 lab=vdd}
 T {matches MSP, MRP} 900 -200 0 0 0.2 0.2 {}
 T {Diode loads} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MDSA L=8 W=64 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MDSA L=6 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 560 110 0 1 {name=l52 lab=ds1}
 C {lab_pin.sym} 560 170 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 540 140 0 0 {name=l54 lab=vss}
 T {matches the output diode} 500 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MDOA L=8 W=64 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MDOA L=6 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,6 +149,7 @@ C {lab_pin.sym} 960 110 0 1 {name=l62 lab=do1}
 C {lab_pin.sym} 960 170 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 940 140 0 0 {name=l64 lab=vss}
 T {5 uA, replica of two cmc fingers and their resistor} 900 190 0 0 0.2 0.2 {}
+T {L 6, not the fingers' 8: with L 8 these diodes and their resistors stall the supply-ramp transient at ss_hot} 900 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
