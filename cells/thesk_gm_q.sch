@@ -19,7 +19,7 @@ C {iopin.sym} -260 -350 0 0 {name=p8 lab=ib}
 C {ipin.sym} -240 -320 0 0 {name=p9 lab=pd}
 C {ipin.sym} -240 -290 0 0 {name=p10 lab=pdb}
 T {Bias reference} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=3 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 40 -540 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 80 -510 0 1 {name=l2 lab=ib_mid}
 C {lab_pin.sym} 80 -570 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 80 -540 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=3 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 40 -440 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 80 -410 0 1 {name=l6 lab=ib}
 C {lab_pin.sym} 80 -470 0 1 {name=l7 lab=ib_mid}
 C {lab_pin.sym} 80 -440 0 1 {name=l8 lab=vdd}
-T {diode stack, 2.5 uA, twice the unit width for a lower tail saturation voltage} 100 -400 0 0 0.2 0.2 {}
+T {diode stack, 2.5 uA, twice the unit W/L for a lower tail saturation voltage, L 3 to keep the ib line light} 100 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -300 0 0 {name=MPU L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ C {lab_pin.sym} 80 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 80 -300 0 1 {name=l12 lab=vdd}
 T {clamp, small to keep ib light} 100 -260 0 0 0.2 0.2 {}
 T {Split tails} 400 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=4 W=89.6 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=3 W=67.2 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 440 -540 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 480 -510 0 1 {name=l14 lab=tail_p_mid}
 C {lab_pin.sym} 480 -570 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 480 -540 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=4 W=89.6 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=3 W=67.2 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 480 -410 0 1 {name=l18 lab=src_p}
 C {lab_pin.sym} 480 -470 0 1 {name=l19 lab=tail_p_mid}
 C {lab_pin.sym} 480 -440 0 1 {name=l20 lab=vdd}
 T {7 uA; its inputs are OUT, so a stiff tail keeps the common-mode loop gain at ss_cold} 500 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=4 W=89.6 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=3 W=67.2 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 840 -540 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 880 -510 0 1 {name=l22 lab=tail_n_mid}
 C {lab_pin.sym} 880 -570 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 -540 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=4 W=89.6 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=3 W=67.2 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1640 -490 0 1 {name=l50 lab=src_n}
 C {lab_pin.sym} 1620 -520 0 0 {name=l51 lab=vss}
 T {5 x 15.6 kOhm, 5/7 of the unit cell} 1240 -450 0 0 0.2 0.2 {}
 T {Load bias} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -40 0 0 {name=MBLA L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 -40 0 0 {name=MBLA L=3 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 40 -40 0 0 {name=l52 lab=ib}
 C {lab_pin.sym} 80 -10 0 1 {name=l53 lab=bl_p_mid}
 C {lab_pin.sym} 80 -70 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 80 -40 0 1 {name=l55 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MBLB L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MBLB L=3 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
