@@ -143,19 +143,19 @@ C {lab_pin.sym} 880 0 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 860 140 0 0 {name=RDO1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 860 110 0 1 {name=l59 lab=cmo_mid}
 C {lab_pin.sym} 860 170 0 1 {name=l60 lab=do1}
-C {lab_pin.sym} 840 140 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 840 140 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 140 0 0 {name=RDO2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 960 110 0 1 {name=l62 lab=do1}
-C {lab_pin.sym} 960 170 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 940 140 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 960 110 0 1 {name=l66 lab=do1}
+C {lab_pin.sym} 960 170 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 940 140 0 0 {name=l68 lab=vss}
 T {5 uA, replica of two cmc fingers and their resistor} 900 190 0 0 0.2 0.2 {}
 T {L 6, not the fingers' 8: with L 8 these diodes and their resistors stall the supply-ramp transient at ss_hot} 900 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 0 0 0 {name=l65 lab=pd}
-C {lab_pin.sym} 1280 -30 0 1 {name=l66 lab=cmo}
-C {lab_pin.sym} 1280 30 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1280 0 0 1 {name=l68 lab=vss}
-T {clamp} 1300 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 100 0 0 {name=l61 lab=pd}
+C {lab_pin.sym} 1080 70 0 1 {name=l62 lab=cmo}
+C {lab_pin.sym} 1080 130 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1080 100 0 1 {name=l64 lab=vss}
+T {clamp} 1100 140 0 0 0.2 0.2 {}

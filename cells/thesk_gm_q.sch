@@ -138,54 +138,54 @@ C {lab_pin.sym} 80 90 0 1 {name=l57 lab=bc}
 C {lab_pin.sym} 80 30 0 1 {name=l58 lab=bl_p_mid}
 C {lab_pin.sym} 80 60 0 1 {name=l59 lab=vdd}
 T {copies the reference, 2.5 uA} 100 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 60 200 0 0 {name=RSH1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 60 170 0 1 {name=l60 lab=bc}
-C {lab_pin.sym} 60 230 0 1 {name=l61 lab=sh1}
-C {lab_pin.sym} 40 200 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 160 200 0 0 {name=RSH2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 160 170 0 1 {name=l63 lab=sh1}
-C {lab_pin.sym} 160 230 0 1 {name=l64 lab=sh2}
-C {lab_pin.sym} 140 200 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 200 0 0 {name=RSH3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 170 0 1 {name=l66 lab=sh2}
-C {lab_pin.sym} 260 230 0 1 {name=l67 lab=bn}
-C {lab_pin.sym} 240 200 0 0 {name=l68 lab=vss}
-T {cascode gate 3 units above bn} 20 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 360 0 0 {name=MNBA L=8 W=32 nf=4 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 170 0 0 {name=RSH1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 60 140 0 1 {name=l60 lab=bc}
+C {lab_pin.sym} 60 200 0 1 {name=l61 lab=sh1}
+C {lab_pin.sym} 40 170 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 160 170 0 0 {name=RSH2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 140 0 1 {name=l63 lab=sh1}
+C {lab_pin.sym} 160 200 0 1 {name=l64 lab=sh2}
+C {lab_pin.sym} 140 170 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 170 0 0 {name=RSH3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 140 0 1 {name=l66 lab=sh2}
+C {lab_pin.sym} 260 200 0 1 {name=l67 lab=bn}
+C {lab_pin.sym} 240 170 0 0 {name=l68 lab=vss}
+T {cascode gate 3 units above bn} 20 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 290 0 0 {name=MNBA L=8 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 360 0 0 {name=l69 lab=bn}
-C {lab_pin.sym} 80 330 0 1 {name=l70 lab=bn}
-C {lab_pin.sym} 80 390 0 1 {name=l71 lab=bn_mid}
-C {lab_pin.sym} 80 360 0 1 {name=l72 lab=vss}
-T {replica of one load finger at half current} 100 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 60 500 0 0 {name=RNB1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 60 470 0 1 {name=l73 lab=bn_mid}
-C {lab_pin.sym} 60 530 0 1 {name=l74 lab=nb1}
-C {lab_pin.sym} 40 500 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 160 500 0 0 {name=RNB2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 160 470 0 1 {name=l76 lab=nb1}
-C {lab_pin.sym} 160 530 0 1 {name=l77 lab=nb2}
-C {lab_pin.sym} 140 500 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 500 0 0 {name=RNB3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 470 0 1 {name=l79 lab=nb2}
-C {lab_pin.sym} 260 530 0 1 {name=l80 lab=nb3}
-C {lab_pin.sym} 240 500 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 500 0 0 {name=RNB4 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 360 470 0 1 {name=l82 lab=nb3}
-C {lab_pin.sym} 360 530 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 340 500 0 0 {name=l84 lab=vss}
-T {4 units, twice the load resistor} 20 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 660 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
+C {lab_pin.sym} 40 290 0 0 {name=l69 lab=bn}
+C {lab_pin.sym} 80 260 0 1 {name=l70 lab=bn}
+C {lab_pin.sym} 80 320 0 1 {name=l71 lab=bn_mid}
+C {lab_pin.sym} 80 290 0 1 {name=l72 lab=vss}
+T {replica of one load finger at half current} 100 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 440 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 660 0 0 {name=l85 lab=pd}
-C {lab_pin.sym} 80 630 0 1 {name=l86 lab=bn}
-C {lab_pin.sym} 80 690 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 80 660 0 1 {name=l88 lab=vss}
-T {clamp} 100 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 40 440 0 0 {name=l74 lab=pd}
+C {lab_pin.sym} 80 410 0 1 {name=l75 lab=bn}
+C {lab_pin.sym} 80 470 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 80 440 0 1 {name=l77 lab=vss}
+T {clamp} 100 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 580 0 0 {name=RNB1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 60 550 0 1 {name=l73 lab=bn_mid}
+C {lab_pin.sym} 60 610 0 1 {name=l78 lab=nb1}
+C {lab_pin.sym} 40 580 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 160 580 0 0 {name=RNB2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 160 550 0 1 {name=l80 lab=nb1}
+C {lab_pin.sym} 160 610 0 1 {name=l81 lab=nb2}
+C {lab_pin.sym} 140 580 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 580 0 0 {name=RNB3 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 550 0 1 {name=l83 lab=nb2}
+C {lab_pin.sym} 260 610 0 1 {name=l84 lab=nb3}
+C {lab_pin.sym} 240 580 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 360 580 0 0 {name=RNB4 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 550 0 1 {name=l86 lab=nb3}
+C {lab_pin.sym} 360 610 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 340 580 0 0 {name=l88 lab=vss}
+T {4 units, twice the load resistor} 20 630 0 0 0.2 0.2 {}
 T {Loads, cascode over a fixed and a cmc finger on a shared resistor} 400 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MKP L=1 W=89.6 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
