@@ -86,3 +86,71 @@ The three cases below held for the plan. Each is now covered by a row of the pro
      - moderate
      - The code is searched once per process corner at 27 C and 1.8 V and reused at the corner's own supply and temperature
      - ``ac`` bench, row cutoff at every corner
+
+4 Review of the first cut
+=========================
+
+The first cut was reviewed by reading its netlists and benches and by rerunning its benches at single corners. Each finding below has a run that shows it and a row or bench that covers the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The NMOS load stacks need 0.52 V at ff_hot against 0.40 V, each cell's output resistance falls to 2.5 MOhm per side, and the gm1 and gm4 tails leave saturation at ss_hot (gain -1.09 dB and THD -37.6 dBc at ff_hot)
+     - serious
+     - Loads as single fingers on res_high_po source resistors under an NMOS cascode, tails at 0.13 V saturation voltage, noise re-checked with the split
+     - rows function and thd at every corner, ``gmcell`` bench and own row gm_output_resistance, ``margins`` bench at ss_cold and ff_hot in the crossings report
+   * - The CMFB's sense pairs are in triode at ff_hot, where the common-mode loop gain at 10 Hz is -22 dB and the idle output common mode 0.443 V, while the phase-margin row still passes
+     - serious
+     - Sense pairs with headroom and degenerated diodes, linear range above the 0.29 V differential swing of V1 at every corner
+     - own rows cmfb_loop_gain (at least 40 dB) and cmfb_cm_error (at most 10 mV), both loops, codes 0 and 7, every corner
+   * - Wake-up pushes the tails' surplus current into VCM (0.711 V peak behind 10 kOhm) and the load gate line settles last, 6.03 us at ss_cold
+     - serious
+     - Weak lvt switches to vcm with charge dummies and a retimed rstb, so the CMFB holds the common mode during RST; a start-up that senses the loop continuously; a fast slew of the tail lines
+     - row bias_startup, own row vcm_wakeup (at most 10 mV), ``wakeup`` bench
+   * - The cmfb bench reads a margin without checking the loop's sign, so a positive-feedback loop can print a large margin, and its rebuilt core lacks the core's wire loads
+     - serious
+     - Tian's probe at cmo (two AC runs, valid at a diode node), the gain at 10 Hz with its phase near 0 deg as a condition of any margin, phase wrapped into (-180, 180], wire loads read from the core's netlist
+     - own rows cmfb_loop_gain and cmfb_cm_error; a run with the sense inputs swapped on a copy failed all three cmfb rows
+   * - The sequencer and its kit buffers run on the bench's supply, and the supply and power-down decks hold no sequencer
+     - moderate
+     - The sequencer, its bridges and buffers on the macro's VDD in every bench that holds it; the supply and power-down decks hold the co-simulated sequencer
+     - rows supply_current and powerdown_current
+   * - The bias start-up is armed only by PD, so a supply dip with PD low can leave the beta multiplier off
+     - moderate
+     - The start-up pull-up is driven from the loop's own gate line, so it acts whenever the loop carries no current
+     - third case of the ``startup`` bench (VDD to 0.8 V and back with PD low), row bias_startup
+   * - The tone bench's comment misstates the record, and the noise-split tests pass a reversed contributor table
+     - minor
+     - Comment corrected; a test that builds the expected order from the analytic powers
+     - test corner-sorted of the noise-split suite, which fails on a reversed or unsorted table
+
+5 Cases found while closing the corners
+=======================================
+
+The cases below were found by the runs of this stage and are kept with their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first cut misses gain and THD at 125 C on every process, not only at ff_hot and ss_hot (tt at 1.8 V and 125 C gave -0.81 dB and -38.2 dBc in the first crossings run)
+     - serious
+     - The load and tail rework of section 4 above
+     - ``make crossings``, doc/crossings.rst
+   * - A load-line boost and tail-line replicas ratioed to the first cut's mirrors stop the tails from settling once the mirrors are resized (bias start-up 40 us and VCM moved by up to 39 mV after the two reworks were merged)
+     - serious
+     - Replicas and boost re-ratioed to the new mirrors
+     - row bias_startup and own row vcm_wakeup at every corner
+   * - The drawn integrator adds about 1.75 pF of wiring to each of its nodes, so its unity-gain frequency falls by about 8.6 % from the schematic
+     - moderate
+     - The trim search absorbs it; every bench of the filter simulates the extracted integrator
+     - rows cutoff and q with the extracted thesk_integ_a, row unity_gain of the drawn block

@@ -51,3 +51,96 @@ With a 1 ms supply ramp and PD held low, the bias stayed off at every corner, be
 -------------------------------------------------------
 
 A stand-alone transient of the bias showed about 0.8 uA in its start-up path, decaying over tens of microseconds, which vanished with Gear integration. It is below 1 % of the supply current and cannot change the verdict of the supply row, so the benches keep ngspice's default method.
+
+2 Failures met closing the corners
+==================================
+
+Figures in this section come from ``signoff sim signoff/thesk.toml BENCH --corner C`` on the schematic unless an entry names a scratch run. Scratch runs are copies of the benches' decks with one change, and they are not kept in the project.
+
+2.1 Load stacks out of room at hot corners
+------------------------------------------
+
+Idle operating points of the first cut in the filter gave the OUT loads 0.037 V above saturation at ff_hot, the gm4 tails -0.004 V at ss_cold and 0.055 V at ss_hot, and the CMFB sense pairs 0.06 to 0.07 V of drain-source voltage at ff_hot. The ``gmcell`` bench on the first-cut netlists gave 8.37 MOhm per side at tt and 2.07 MOhm at ff_hot. The stacked long loads needed 0.52 V at ff_hot. The loads became single fingers on res_high_po source resistors with an NMOS cascode above them, the tails moved to 0.13 V saturation voltage, and the CMFB got degenerated diodes. Gain is within 0.1 dB and THD at most -56.5 dBc at every corner in the ``tone`` bench.
+
+2.2 Source degeneration alone left the output resistance low
+-------------------------------------------------------------
+
+Resistor-degenerated loads without a cascode gave 7.5 MOhm at tt and 5.6 MOhm at ff_hot in a scratch ``gmcell`` run. The kit's nfet output conductance stops falling with L beyond about 8 um (2.1e-7 S at 3.8 uA for both L=8 and L=16), so longer fingers could not help. The cascode brought the unit cell to 20.7 MOhm per side at ff_hot and 27.5 MOhm at tt.
+
+2.3 Systematic common-mode error from unequal fingers
+-----------------------------------------------------
+
+The reworked CMFB first held V1 and OUT 6 to 9 mV high. Its reference diode used one 16 um finger while the tails used 8 um fingers, so the mirror ratio was 2.06 instead of 2. Every device of the mirror now has 8 um fingers, and the ``cmfb`` bench gives at most 4.9 mV of error at every corner.
+
+2.4 Long input pair squeezed the tails at ss_cold
+-------------------------------------------------
+
+An input pair of W=80 L=8 gave -47 dBc at ss_cold, because its larger gate-source voltage left the tails too little room, and Q rose to 0.769. The pair is W=120 L=6.
+
+2.5 Low common-mode loop gain of the second integrator
+------------------------------------------------------
+
+Loop B of the ``cmfb`` bench had 40.5 dB at ss_cold, at the edge of its 40 dB row. gm3 takes its inputs from OUT, and its tails near triode load OUT in common mode: with gm3's inputs held at vcm in a scratch run, the gain rose to 72.0 dB. The damping cell's mirrors got twice the W/L, which gives 42.8 dB.
+
+2.6 Start-up transient stalled at ss_hot
+----------------------------------------
+
+The ``startup`` bench at ss_hot took 16 minutes instead of about 20 s. The time step collapsed while VDD was below 0.1 V, and swapping cells between the old and new netlists pinned it on the CMFB diodes at L of 7.9 um or more with their source resistors. The diodes are L=6, and the bench runs in about 23 s.
+
+2.7 Larger mirror gates slowed the tail line
+--------------------------------------------
+
+The damping cell's mirrors at L=4 doubled the gate area on ib_gm3, and the bias start-up at ss_cold rose to 5.09 us. L=3 mirrors gave 4.10 us with the first-cut bias.
+
+2.8 Wake-up current into VCM
+----------------------------
+
+A scratch transient of the ``startup`` deck at ss_cold on the first cut showed the load gate line rising about 2 us after the tails, charged only by 1.75 uA. The surplus tail current flowed through the reset switches into VCM, which peaked at 0.711 V behind the bench's 10 kOhm, and the tails settled only after RST fell (6.05 us). The switches to vcm became weak lvt devices (W=0.42 L=8) with charge dummies and a retimed rstb, so the CMFB holds the common mode during RST, and the bias got a start-up that senses the loop continuously.
+
+2.9 Load-line comparator undecided at steady state
+--------------------------------------------------
+
+A first load-line boost compared the diode current against 95 % of the line current. In a scratch steady-state run its output sat at 1.3 to 1.43 V at tt, ss_cold and ff_cold, and at ff_cold its follower held the load gate 1.8 mV high. The margin was too small and the replica PMOS entered triode. The comparison moved to half the line current.
+
+2.10 VCM step at a fast, hot, low-supply crossing
+-------------------------------------------------
+
+With L=4 switches to vcm, a scratch wake-up at ff, 125 C and 1.62 V moved VCM by 9.2 mV. L=8 switches gave 5.3 mV.
+
+2.11 Rejected wake-up circuits
+------------------------------
+
+Scratch runs rejected these: long NMOS and PMOS switches to vcm (a -125 mV glitch at the fall of RST from channel charge), a PMOS boost switch driven through an inverter (stuck on, tails settled after 18 to 19 us), a native NMOS follower (a limit cycle with the gate about 3 % high), large slew sinks on the bias line (vbo slowed to 4.97 us), and a slew on the CMFB lines (a 12.5 mV VCM spike at PD release at ff_hot through the CMFB's reference gates).
+
+3 Failures met drawing the first integrator
+===========================================
+
+3.1 Empty device cells
+----------------------
+
+The first GDS held empty devices. A helper procedure of the layout script was named ``snap``, which Magic's device generator also calls, and the generator failed with "wrong # args". The procedure is ``on_grid``.
+
+3.2 Devices placed at the origin
+--------------------------------
+
+The generator reused stale ``.mag`` cells in the layout folder and could not name its instances ("Couldn't find a cell use named d7"). The script deletes the old cells first.
+
+3.3 Via enclosure, well and latch-up rules
+------------------------------------------
+
+The first DRC run of the transconductor had 153 via.5a, 1901 via.5a-via.4a and 1896 via2.4a errors. Metal 1 and metal 2 landing pads around the vias cleared them. An nwell.4 error came from the well stretched over the spines far from any tap, so the well is limited to the device rows. LU.2 and LU.3 (diffusion more than 15 um from a tap) needed a tap strip along each row.
+
+3.4 Bank spacing
+----------------
+
+The banks had 48 capm.2b and 436 capm.11 errors. MIM units sat 0.6 um apart and tracks came within 0.8 um of the plates. The units are 2 um apart, with a longer bottom-plate tab and clearance above and below each row. The unused lower gate contact of the L=0.15 switches broke the metal 1 area rule (m1.6) and is padded, and metal 2 via pads cleared m2.5.
+
+3.5 Shorts from closed-up fingers
+---------------------------------
+
+The p-channel well margin was taken as 0.36 um instead of 0.18 um, so neighbouring diffusions overlapped, and LVS reported vdd shorted to outp and other nets. The margin is corrected.
+
+3.6 Block row judged on the schematic
+-------------------------------------
+
+The ``integ_a`` bench first used the real bias cell, and signoff judged its row as met on the schematic, because thesk_bias has no layout. The bench now sinks the bias cell's nominal 2.5 uA outputs, so its row judges the drawn block alone.
