@@ -366,7 +366,7 @@ T {Each gm tail line ibN is pulled down by MBSN as well while its replica MDAN, 
 carries less than MRFN, that is until the tails conduct a quarter of their current.
 The rest is left to the mirror, so the line never passes its final value.
 MDAN and MDBN are ratioed to MB1 and MB2 of the gm cells and must follow them.} 2700 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 -800 0 0 {name=MDA0 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -800 0 0 {name=MDA0 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 2700 -800 0 0 {name=ls1 lab=ib0}
 C {lab_pin.sym} 2740 -830 0 1 {name=ls2 lab=vdd}
 C {lab_pin.sym} 2740 -770 0 1 {name=ls3 lab=settled0_mid}
 C {lab_pin.sym} 2740 -800 0 1 {name=ls4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -800 0 0 {name=MDB0 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -800 0 0 {name=MDB0 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -431,11 +431,12 @@ C {lab_pin.sym} 4140 -830 0 1 {name=ls30 lab=slew0}
 C {lab_pin.sym} 4140 -770 0 1 {name=ls31 lab=vss}
 C {lab_pin.sym} 4140 -800 0 1 {name=ls32 lab=vss}
 T {replica stack at a quarter of the gm bias density} 2740 -760 0 0 0.2 0.2 {}
+T {gm3 line, a quarter of thesk_gm_q's MB1, MB2} 2740 140 0 0 0.2 0.2 {}
 T {1/16 of MN12} 3140 -760 0 0 0.2 0.2 {}
 T {clamp} 3340 -760 0 0 0.2 0.2 {}
 T {inverter} 3540 -760 0 0 0.2 0.2 {}
 T {W/L four times MN12} 4140 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 -500 0 0 {name=MDA1 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -500 0 0 {name=MDA1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -443,7 +444,7 @@ C {lab_pin.sym} 2700 -500 0 0 {name=ls33 lab=ib1}
 C {lab_pin.sym} 2740 -530 0 1 {name=ls34 lab=vdd}
 C {lab_pin.sym} 2740 -470 0 1 {name=ls35 lab=settled1_mid}
 C {lab_pin.sym} 2740 -500 0 1 {name=ls36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -500 0 0 {name=MDB1 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -500 0 0 {name=MDB1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -499,7 +500,7 @@ C {lab_pin.sym} 4100 -500 0 0 {name=ls61 lab=vbo}
 C {lab_pin.sym} 4140 -530 0 1 {name=ls62 lab=slew1}
 C {lab_pin.sym} 4140 -470 0 1 {name=ls63 lab=vss}
 C {lab_pin.sym} 4140 -500 0 1 {name=ls64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 -200 0 0 {name=MDA2 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -200 0 0 {name=MDA2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -507,7 +508,7 @@ C {lab_pin.sym} 2700 -200 0 0 {name=ls65 lab=ib2}
 C {lab_pin.sym} 2740 -230 0 1 {name=ls66 lab=vdd}
 C {lab_pin.sym} 2740 -170 0 1 {name=ls67 lab=settled2_mid}
 C {lab_pin.sym} 2740 -200 0 1 {name=ls68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -200 0 0 {name=MDB2 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -200 0 0 {name=MDB2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -563,7 +564,7 @@ C {lab_pin.sym} 4100 -200 0 0 {name=ls93 lab=vbo}
 C {lab_pin.sym} 4140 -230 0 1 {name=ls94 lab=slew2}
 C {lab_pin.sym} 4140 -170 0 1 {name=ls95 lab=vss}
 C {lab_pin.sym} 4140 -200 0 1 {name=ls96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=MDA3 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=MDA3 L=3 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -571,7 +572,7 @@ C {lab_pin.sym} 2700 100 0 0 {name=ls97 lab=ib3}
 C {lab_pin.sym} 2740 70 0 1 {name=ls98 lab=vdd}
 C {lab_pin.sym} 2740 130 0 1 {name=ls99 lab=settled3_mid}
 C {lab_pin.sym} 2740 100 0 1 {name=ls100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 100 0 0 {name=MDB3 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2920 100 0 0 {name=MDB3 L=3 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -262,3 +262,44 @@ C {lab_pin.sym} 940 260 0 0 {name=l130 lab=vss}
 T {wide cascode, 2.5 uA fingers in weak inversion} 500 40 0 0 0.2 0.2 {}
 T {matches the p side} 900 40 0 0 0.2 0.2 {}
 T {2 x 15.6 kOhm, 0.16 V at tt} 500 310 0 0 0.2 0.2 {}
+T {Load-line boost at wake-up} 1460 -20 0 0 0.3 0.3 {}
+T {MSW charges bn from vdd while bn_low is high, that is while MQN,
+a sixteenth of MNBA without its resistor, carries less than MQP, an eighth
+of the line current. It stops 0.1 to 0.15 V short of the final bn, so the diode
+settles the rest and the line never passes its final value.} 1460 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MQP L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 200 0 0 {name=lw1 lab=ib}
+C {lab_pin.sym} 1520 170 0 1 {name=lw2 lab=vdd}
+C {lab_pin.sym} 1520 230 0 1 {name=lw3 lab=bn_low}
+C {lab_pin.sym} 1520 200 0 1 {name=lw4 lab=vdd}
+T {an eighth of MB1, MB2} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MQN L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 200 0 0 {name=lw5 lab=bn}
+C {lab_pin.sym} 1820 170 0 1 {name=lw6 lab=bn_low}
+C {lab_pin.sym} 1820 230 0 1 {name=lw7 lab=vss}
+C {lab_pin.sym} 1820 200 0 1 {name=lw8 lab=vss}
+T {a sixteenth of MNBA} 1840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 360 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 360 0 0 {name=lw9 lab=bn_low}
+C {lab_pin.sym} 1520 330 0 1 {name=lw10 lab=vdd}
+C {lab_pin.sym} 1520 390 0 1 {name=lw11 lab=bn}
+C {lab_pin.sym} 1520 360 0 1 {name=lw12 lab=vss}
+T {follower, off once bn_low falls} 1540 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=MQC L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 360 0 0 {name=lw13 lab=pd}
+C {lab_pin.sym} 1820 330 0 1 {name=lw14 lab=bn_low}
+C {lab_pin.sym} 1820 390 0 1 {name=lw15 lab=vss}
+C {lab_pin.sym} 1820 360 0 1 {name=lw16 lab=vss}
+T {clamp} 1840 400 0 0 0.2 0.2 {}
