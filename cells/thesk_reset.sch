@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vdd}
 T {W/L 2/0.5, lvt for the 0.6 V level} 110 -190 0 0 0.2 0.2 {}
 
 T {outp and outn to vcm} 380 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP2 L=8 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP2 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -49,8 +49,8 @@ C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=rstb}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=outp}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=vdd}
-T {0.6 V of gate drive, 1 MOhm at ff_hot and more elsewhere} 510 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MP3 L=8 W=0.42 nf=1 mult=1
+T {0.6 V of gate drive, 2 MOhm at ff_hot and more elsewhere} 510 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MP3 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 420 -150 0 1 {name=l16 lab=vdd}
 T {matches MP2} 510 -190 0 0 0.2 0.2 {}
 
 T {Charge dummies on vcm} 780 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MDP2 L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MDP2 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=vcm}
 C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=vdd}
 T {half of MP2, takes up the charge that MP2 releases.
 thesk_core makes rstb rise after rst falls} 910 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MDP3 L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MDP3 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -80,3 +80,10 @@ C {lab_pin.sym} 820 -180 0 1 {name=l22 lab=vcm}
 C {lab_pin.sym} 820 -120 0 1 {name=l23 lab=vcm}
 C {lab_pin.sym} 820 -150 0 1 {name=l24 lab=vdd}
 T {half of MP3} 910 -190 0 0 0.2 0.2 {}
+T {Decoupling of vcm} 1180 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CDEC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l25 lab=vcm}
+C {lab_pin.sym} 1200 -270 0 1 {name=l26 lab=vss}
+T {2.5 pF. The CMFB reference pair's gates take a charge from their
+tail node when the CMFB tails turn on, and this spreads it before it
+reaches the pin.} 1310 -340 0 0 0.2 0.2 {}
