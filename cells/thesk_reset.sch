@@ -9,7 +9,7 @@ thesk_reset.sch                Integrator reset switches to vcm
 ============================================================================} -520 -700 0 0 0.3 0.3 {font=monospace}
 T {The outputs are shorted together while rst is high, and only weak PMOS switches
 tie them to vcm. The CMFB therefore holds the common mode during wake-up, and
-any current it cannot balance reaches the vcm pin through several hundred kOhm.} -520 -560 0 0 0.25 0.25 {}
+any current it cannot balance reaches the vcm pin through a few MOhm.} -520 -560 0 0 0.25 0.25 {}
 
 C {iopin.sym} -500 -440 0 0 {name=p1 lab=outp}
 C {iopin.sym} -500 -410 0 0 {name=p2 lab=outn}
