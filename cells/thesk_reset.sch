@@ -81,9 +81,13 @@ C {lab_pin.sym} 820 -120 0 1 {name=l23 lab=vcm}
 C {lab_pin.sym} 820 -150 0 1 {name=l24 lab=vdd}
 T {half of MP3} 910 -190 0 0 0.2 0.2 {}
 T {Decoupling of vcm} 1180 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CDEC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CDEC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 1 {name=l25 lab=vcm}
 C {lab_pin.sym} 1200 -270 0 1 {name=l26 lab=vss}
-T {2.5 pF. The CMFB reference pair's gates take a charge from their
-tail node when the CMFB tails turn on, and this spreads it before it
-reaches the pin.} 1310 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -150 0 0 {name=CDEC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -180 0 1 {name=l27 lab=vcm}
+C {lab_pin.sym} 1200 -120 0 1 {name=l28 lab=vss}
+T {2 x 1.25 pF, two plates because the MIM is drawn at most 30 um wide.
+The CMFB reference pair's gates take a charge from their tail node
+when the CMFB tails turn on, and this spreads it before it reaches
+the pin.} 1310 -340 0 0 0.2 0.2 {}
