@@ -148,7 +148,7 @@ The cases below were found by the runs of this stage and are kept with their cov
      - ``make crossings``, doc/crossings.rst
    * - A load-line boost and tail-line replicas ratioed to the first cut's mirrors stop the tails from settling once the mirrors are resized (bias start-up 40 us and VCM moved by up to 39 mV after the two reworks were merged)
      - serious
-     - Replicas and boost re-ratioed to the new mirrors
+     - Replicas at a quarter of the new mirrors, a boost of the load gate line that stops short of its value, and 2.5 pF of decoupling with L=16 switches in the reset cell against the CMFB's turn-on spike, whose cause (the CMFB tail nodes float in power-down) is not removed
      - row bias_startup and own row vcm_wakeup at every corner
    * - The drawn integrator adds about 1.75 pF of wiring to each of its nodes, so its unity-gain frequency falls by about 8.6 % from the schematic
      - moderate

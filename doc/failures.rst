@@ -112,6 +112,21 @@ With L=4 switches to vcm, a scratch wake-up at ff, 125 C and 1.62 V moved VCM by
 
 Scratch runs rejected these: long NMOS and PMOS switches to vcm (a -125 mV glitch at the fall of RST from channel charge), a PMOS boost switch driven through an inverter (stuck on, tails settled after 18 to 19 us), a native NMOS follower (a limit cycle with the gate about 3 % high), large slew sinks on the bias line (vbo slowed to 4.97 us), and a slew on the CMFB lines (a 12.5 mV VCM spike at PD release at ff_hot through the CMFB's reference gates).
 
+2.12 Tail line in a limit cycle after the two reworks met
+--------------------------------------------------------
+
+Once the reworked transconductors and the wake-up circuits were merged, the ``startup`` bench gave 40 us at every corner. A scratch copy of its deck at tt showed the gm3 tail line in a limit cycle (ib_gm3 between 0.556 and 0.640 V, the gm3 tails between 7.7 and 16.7 uA). The slew replicas in the bias cell still copied the first cut's mirrors, which made them 1/32 of the new damping-cell mirror, so the replica never reached its trip point and the slew sink kept switching. On the unit cells' lines the replica was 1/8, and the tails overshot to 8.3 uA against 5.3 uA. Every replica is now a quarter of its cell's mirror, and the worst start-up is 3.50 us at ss_cold.
+
+2.13 Late load gate line moved VCM again
+----------------------------------------
+
+After the merge the ``startup`` bench moved VCM by 19 to 39 mV. The new load gate line carries about 5 pF and is charged only at the line current, so it was at 0.72 V against 0.79 V 1 us after release while the tails already ran, and the surplus current reached the pin. A boost device charges the line until it is 0.13 to 0.14 V short of its value, switched off by a comparison of 1/8 of the mirror current against 1/16 of the diode's. In steady state the comparison node sits at 0.022 to 0.044 V at every corner, so the boost stays off.
+
+2.14 VCM spike from the CMFB tail nodes
+---------------------------------------
+
+The boost left 11 to 16 mV, a 20 ns spike when the CMFB tails turn on. In power-down the CMFB tail nodes float, and the falling bias line pulls them to -0.85 V at ff_hot. When the tails conduct the nodes jump to 1.1 to 1.3 V, and the reference pair couples 14 fC (tt) to 21 fC (ff_hot) into the pin. A pull-up of those nodes to vdd in power-down was tried in a scratch run and rejected, because the pair then conducts into the clamped cmo and VCM moved by 137 to 170 mV. The spike is absorbed in the reset cell instead, by switches to vcm at L=16 and 2.5 pF of MIM decoupling on vcm, which gives at most 5.8 mV at every corner. Its cause in the CMFB stays as it is.
+
 3 Failures met drawing the first integrator
 ===========================================
 
