@@ -80,7 +80,7 @@ C {lab_pin.sym} 880 -470 0 1 {name=l27 lab=tail_n_mid}
 C {lab_pin.sym} 880 -440 0 1 {name=l28 lab=vdd}
 T {matches MTPA, MTPB} 900 -400 0 0 0.2 0.2 {}
 T {Sense pairs, outputs against vcm} 400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=MSP L=3 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=MSP L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 440 -240 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 480 -210 0 1 {name=l30 lab=sense}
 C {lab_pin.sym} 480 -270 0 1 {name=l31 lab=tail_p}
 C {lab_pin.sym} 480 -240 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MRP L=3 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MRP L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 640 -240 0 0 {name=l33 lab=vcm}
 C {lab_pin.sym} 680 -210 0 1 {name=l34 lab=cmo}
 C {lab_pin.sym} 680 -270 0 1 {name=l35 lab=tail_p}
 C {lab_pin.sym} 680 -240 0 1 {name=l36 lab=vdd}
-T {strong inversion, linear over the differential swing} 500 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MSN L=3 W=8 nf=2 mult=1
+T {moderate inversion, gm sized for loop B at ss, 1.62 V, low resistors} 500 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MSN L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 840 -240 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 880 -210 0 1 {name=l38 lab=sense}
 C {lab_pin.sym} 880 -270 0 1 {name=l39 lab=tail_n}
 C {lab_pin.sym} 880 -240 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=MRN L=3 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=MRN L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
