@@ -150,6 +150,10 @@ The cases below were found by the runs of this stage and are kept with their cov
      - serious
      - Replicas at a quarter of the new mirrors, a boost of the load gate line that stops short of its value, and 2.5 pF of decoupling with L=16 switches in the reset cell against the CMFB's turn-on spike, whose cause (the CMFB tail nodes float in power-down) is not removed
      - row bias_startup and own row vcm_wakeup at every corner
+   * - At ss transistors with low passives, 1.62 V and -40 C the tails lose headroom and a positive common-mode path through the second integrator reverses loop A of the common-mode feedback (-83.9 dB at 10 Hz)
+     - serious
+     - Wider CMFB sense and reference pairs outweigh the path (+78.1 dB); the tails' headroom at that crossing is not changed
+     - ``make crossings``, cmfb rows at every crossing in doc/crossings.rst
    * - The drawn integrator adds about 1.75 pF of wiring to each of its nodes, so its unity-gain frequency falls by about 8.6 % from the schematic
      - moderate
      - The trim search absorbs it; every bench of the filter simulates the extracted integrator

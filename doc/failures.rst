@@ -127,6 +127,11 @@ After the merge the ``startup`` bench moved VCM by 19 to 39 mV. The new load gat
 
 The boost left 11 to 16 mV, a 20 ns spike when the CMFB tails turn on. In power-down the CMFB tail nodes float, and the falling bias line pulls them to -0.85 V at ff_hot. When the tails conduct the nodes jump to 1.1 to 1.3 V, and the reference pair couples 14 fC (tt) to 21 fC (ff_hot) into the pin. A pull-up of those nodes to vdd in power-down was tried in a scratch run and rejected, because the pair then conducts into the clamped cmo and VCM moved by 137 to 170 mV. The spike is absorbed in the reset cell instead, by switches to vcm at L=16 and 2.5 pF of MIM decoupling on vcm, which gives at most 5.8 mV at every corner. Its cause in the CMFB stays as it is.
 
+2.15 Common-mode loop of the first integrator reversed at one crossing
+-----------------------------------------------------------------------
+
+The crossings run gave loop A of the ``cmfb`` bench -83.9 dB with -148 deg at 10 Hz at ss transistors with low passives, 1.62 V and -40 C, and loop B 37.4 dB, while V1 held within 5.1 mV of vcm. Low resistors raise every bias current by about 40 % there, so the tails of the transconductors lose their headroom (gm/gds of the gm2 tail from 101 to 35) and pass input common mode to their outputs. That closes a positive common-mode path from V1 through the second integrator and gm2 back to V1, with a gain of about 1.11 while loop A is open, so loop A has a right-half-plane pole and the closed loop is stable. Scratch runs confirmed it: breaking that path at DC turned loop A to +66.1 dB. The CMFB's sense and reference pairs went from W=8 to W=24, which gives +78.1 dB for loop A and 41.5 dB for loop B at that crossing. The path itself stays, because its cause is the tails' headroom at that crossing, and the smallest phase margin over the crossings is 57.2 deg.
+
 3 Failures met drawing the first integrator
 ===========================================
 
