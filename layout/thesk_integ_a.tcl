@@ -19,21 +19,23 @@ foreach stale [glob -nocomplain *.mag] {file delete $stale}
 # Placement tables
 # ----------------------------------------------------------------------------
 # Rows run from top to bottom. "tap" is a well or substrate tap, "dummy:X" is
-# one dummy finger shaped like device X with every terminal on its rail, and
-# "res:A,B,..." is one array of resistor bars in chain order.
+# one dummy finger shaped like device X with every terminal on its rail,
+# "res:A,B,..." is one array of resistor bars in chain order, and
+# "bars:A,B,..." is an array whose bars each leave on their own tracks, for
+# chains that are interleaved with one another.
 
 set gm_rows {
     {tap dummy:XMTPA XMTPA XMTNA XMB1 XMBLA XMTNA XMTPA dummy:XMTPA tap}
     {tap dummy:XMTPB XMTPB XMTNB XMB2 XMBLB XMTNB XMTPB dummy:XMTPB XMPU tap}
     {tap dummy:XM1 XM1 XM2 XM2 XM1 dummy:XM1 tap}
     {tap dummy:XM1 XM2 XM1 XM1 XM2 dummy:XM1 tap}
-    {tap dummy:XMLPA XMLPA XMLNA XMLPA dummy:XMLPA tap}
-    {tap dummy:XMLPA XMLNA XMLPA XMLNA dummy:XMLPA tap}
-    {tap dummy:XMLPB XMLPB XMLNB XMLPB dummy:XMLPB tap}
-    {tap dummy:XMLPB XMLNB XMLPB XMLNB dummy:XMLPB tap}
-    {tap dummy:XMCPA XMCPA XMCNA XMCNB XMCPB dummy:XMCPA tap}
-    {tap dummy:XMNBA XMNBA XMNBB XMNBB XMNBA dummy:XMNBA XMPD tap}
+    {tap dummy:XMKP XMKP XMKN XMKN XMKP dummy:XMKP tap}
+    {tap dummy:XMLPA XMLPA XMLNA XMLNA XMLPA dummy:XMLPA tap}
+    {tap dummy:XMCPA XMCNA XMCPA XMCPA XMCNA dummy:XMCPA tap}
+    {tap dummy:XMNBA XMNBA dummy:XMNBA XMPD tap}
     {tap res:XRS1,XRS2,XRS3,XRS4,XRS5,XRS6,XRS7 tap}
+    {tap res:XRSH1,XRSH2,XRSH3 res:XRNB1,XRNB2,XRNB3,XRNB4 tap}
+    {tap bars:XRLP1,XRLN1,XRLN2,XRLP2 tap}
 }
 
 set center_rows {
@@ -41,10 +43,10 @@ set center_rows {
     {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
     {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
      dummy:c.XMSP tap}
-    {tap r.XMP1 r.XMP2 r.XMP3 tap}
-    {tap dummy:c.XMDSA c.XMDSA c.XMDOA dummy:c.XMDSA tap}
-    {tap dummy:c.XMDSA c.XMDOB c.XMDSB dummy:c.XMDSA tap}
-    {tap c.XMPD r.XMN1 r.XMN2 r.XMN3 tap}
+    {tap r.XMP1 r.XMP2 r.XMDP2 r.XMDP3 r.XMP3 tap}
+    {tap dummy:c.XMDSA c.XMDSA c.XMDOA c.XMDOA c.XMDSA dummy:c.XMDSA tap}
+    {tap c.XMPD r.XMN1 tap}
+    {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
 }
 
 # the bank rows are dealt from the netlist, P N N P
@@ -65,6 +67,8 @@ set channel_edge  0.6
 set spine_pitch   1.0
 set spine_width   0.4
 set tap_height    2.0
+set strip_reach   12.0
+set strip_room    1.0
 set cap_gap       2.0
 
 # generator geometry: gate contact above the diffusion, finger pitch beyond
@@ -73,6 +77,7 @@ array set gate_bar {pfet 0.32 nfet 0.275}
 set finger_extra  0.29
 set res_pitch     1.89
 set res_head      1.08
+set bar_stub_pitch 0.46
 set cap_offset    0.73
 
 # ----------------------------------------------------------------------------
@@ -281,6 +286,34 @@ proc tap_strip {kind taps x1 y top} {
     return $y1
 }
 
+# A p-channel finger wider than the strip's reach leaves its far end out of
+# latch-up distance (LU.3) of the strip above, so such a row gets a second
+# strip below it, joined to the same end taps.
+proc needs_lower_strip {elements kind} {
+    if {$kind ne "pfet"} {return 0}
+    foreach element $elements {
+        if {[lindex $element 0] eq "mos" && [lindex $element 2] > $::strip_reach} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc lower_tap_strip {kind taps x1 y row_y} {
+    set diffusion [expr {$kind eq "pfet" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "pfet" ? "nsubdiffcont" : "psubdiffcont"}]
+    set y1 [expr {$y + 0.41}]
+    set x0 [tcl::mathfunc::min {*}$taps]
+    rect $diffusion $x0 $y $x1 $y1
+    rect $contact [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect locali $x0 [expr {$y + 0.04}] $x1 [expr {$y1 - 0.04}]
+    foreach tx $taps {
+        rect $diffusion $tx $y [expr {$tx + 0.5}] [expr {$row_y + 0.2}]
+        rect locali [expr {$tx + 0.165}] [expr {$y + 0.04}] \
+            [expr {$tx + 0.335}] [expr {$row_y + 0.2}]
+    }
+}
+
 # Sides of each resistor bar as {right left}: the net a bar shares with the
 # next one sits on the same side in both, where a jumper joins them.
 proc res_chain {names devices} {
@@ -333,6 +366,46 @@ proc place_res {names devices x y} {
     return [list $x0 $y0 $x1 $y1 $terminals]
 }
 
+# Heads of interleaved bars as {net bar side offset direction}. Every head
+# leaves on its own metal 2 stub, the upper half of the bars upwards and the
+# lower half downwards, each bar at its own offset along the head so that no
+# two stubs meet where they pass over other heads.
+proc bar_heads {names devices} {
+    set count [llength $names]
+    if {$count > 4} {error "bars:[join $names ,] has more than four bars"}
+    set heads {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [dict get $devices [lindex $names $i] nets] a b
+        set offset [expr {($i - ($count - 1) / 2.0) * $::bar_stub_pitch}]
+        set direction [expr {$i < $count / 2.0 ? "up" : "down"}]
+        lappend heads [list $a $i 0 $offset $direction] [list $b $i 1 $offset $direction]
+    }
+    return $heads
+}
+
+proc place_bars {names devices x y} {
+    set first [dict get $devices [lindex $names 0]]
+    set count [llength $names]
+    set name [new_name]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::[dict get $first model] $name \
+        l [dict get $first l] nx $count guard 0
+    select cell $name
+    clockwise 90
+    select clear
+    lassign [settle $name $x $y] x0 y0 x1 y1
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set head(0) [expr {$x1 - $::res_head}]
+    set head(1) [expr {$x0 + $::res_head}]
+    set terminals {}
+    foreach bar_head [bar_heads $names $devices] {
+        lassign $bar_head net i side offset direction
+        set by [expr {$cy + (($count - 1) / 2.0 - $i) * $::res_pitch}]
+        lappend terminals [list $net [expr {$head($side) + $offset}] $by m1 $direction]
+    }
+    return [list $x0 $y0 $x1 $y1 $terminals]
+}
+
 # MIM unit turned a quarter, so that its bottom-plate contact strip lies along
 # its lower edge and the top plates of a row can be joined straight across.
 # The tab that reaches the bottom plate stays clear of the tracks below, which
@@ -376,6 +449,8 @@ proc expand_row {row devices} {
                 [dict get $like l] 1 [list $rail $rail $rail]]
         } elseif {[string match res:* $item]} {
             lappend elements [list res [split [string range $item 4 end] ,]]
+        } elseif {[string match bars:* $item]} {
+            lappend elements [list bars [split [string range $item 5 end] ,]]
         } elseif {[family [dict get $devices $item model]] eq "cap"} {
             lappend elements [list cap $item]
         } else {
@@ -410,7 +485,7 @@ proc element_gap {left right kind} {
 
 proc row_family {row devices} {
     foreach item $row {
-        if {$item eq "tap" || [string match res:* $item]} continue
+        if {$item eq "tap" || [regexp {^(res|bars):} $item]} continue
         if {[string match dummy:* $item]} {set item [string range $item 6 end]}
         return [family [dict get $devices $item model]]
     }
@@ -423,8 +498,8 @@ proc complete_rows {rows devices} {
     set named {}
     foreach row $rows {
         foreach item $row {
-            if {[string match res:* $item]} {
-                lappend named {*}[split [string range $item 4 end] ,]
+            if {[regexp {^(res|bars):(.*)$} $item -> - names]} {
+                lappend named {*}[split $names ,]
             } elseif {![string match dummy:* $item] && $item ne "tap"} {
                 lappend named $item
             }
@@ -471,6 +546,11 @@ proc row_nets {elements devices side kind} {
                 lappend nets [expr {$side eq "up" ? [lindex $sides 0 1] \
                     : [lindex $sides end $last]}]
             }
+            bars {
+                foreach head [bar_heads [lindex $element 1] $devices] {
+                    if {[lindex $head 4] eq $side} {lappend nets [lindex $head 0]}
+                }
+            }
             cap {
                 if {$side eq "down"} {
                     lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
@@ -498,6 +578,7 @@ proc place_element {element devices kind x y} {
             return [place_mos $model $w $l $nf $nets $x $y]
         }
         res {return [place_res [lindex $element 1] $devices $x $y]}
+        bars {return [place_bars [lindex $element 1] $devices $x $y]}
         cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
     }
 }
@@ -511,8 +592,7 @@ proc build_block {cell rows devices ports port_side} {
     set ::shares [dict create]
     foreach row $rows {
         foreach item $row {
-            if {$item ne "tap" && ![string match dummy:* $item] && \
-                ![string match res:* $item]} {
+            if {$item ne "tap" && ![regexp {^(dummy|res|bars):} $item]} {
                 dict incr ::shares $item
             }
         }
@@ -544,7 +624,8 @@ proc build_block {cell rows devices ports port_side} {
         set terminals {}
         set top $y
         set bottom $y
-        set pending_y $y
+        set lower_strip [needs_lower_strip $elements $kind]
+        set pending_y [expr {$lower_strip ? $y + $::strip_room : $y}]
         set taps {}
         set has_mos 0
         set previous ""
@@ -566,7 +647,8 @@ proc build_block {cell rows devices ports port_side} {
             }
         }
         if {$has_mos && $taps ne ""} {
-            set top [tap_strip $kind $taps $x $y $top]
+            set top [tap_strip $kind $taps $x $pending_y $top]
+            if {$lower_strip} {lower_tap_strip $kind $taps $x $y $pending_y}
         }
         if {$bottom < $y - 0.001} {
             error "row $r reaches below its channel: $bottom < $y"
