@@ -43,7 +43,7 @@ set center_rows {
     {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
     {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
      dummy:c.XMSP tap}
-    {tap r.XMP1 r.XMP2 r.XMDP2 r.XMDP3 r.XMP3 tap}
+    {tap r.XMP2 r.XMDP2 r.XMP1 r.XMDP3 r.XMP3 tap}
     {tap dummy:c.XMDSA c.XMDSA c.XMDOA c.XMDOA c.XMDSA dummy:c.XMDSA tap}
     {tap c.XMPD r.XMN1 tap}
     {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
