@@ -69,6 +69,7 @@ set spine_width   0.4
 set tap_height    2.0
 set strip_reach   12.0
 set strip_room    1.0
+set head_pitch    0.46
 set cap_gap       2.0
 
 # generator geometry: gate contact above the diffusion, finger pitch beyond
@@ -77,7 +78,6 @@ array set gate_bar {pfet 0.32 nfet 0.275}
 set finger_extra  0.29
 set res_pitch     1.89
 set res_head      1.08
-set bar_stub_pitch 0.46
 set cap_offset    0.73
 
 # ----------------------------------------------------------------------------
@@ -376,7 +376,7 @@ proc bar_heads {names devices} {
     set heads {}
     for {set i 0} {$i < $count} {incr i} {
         lassign [dict get $devices [lindex $names $i] nets] a b
-        set offset [expr {($i - ($count - 1) / 2.0) * $::bar_stub_pitch}]
+        set offset [expr {($i - ($count - 1) / 2.0) * $::head_pitch}]
         set direction [expr {$i < $count / 2.0 ? "up" : "down"}]
         lappend heads [list $a $i 0 $offset $direction] [list $b $i 1 $offset $direction]
     }
