@@ -505,7 +505,7 @@ proc complete_rows {rows devices} {
             }
         }
     }
-    foreach kind {pfet nfet res} {
+    foreach kind {pfet nfet res cap} {
         set extra {}
         foreach name [dict keys $devices] {
             if {[lsearch $named $name] < 0 && \
@@ -798,7 +798,7 @@ proc join_plates {x_right y_top} {
     set nets [lsort -unique [lmap plate $::plates {lindex $plate 0}]]
     if {[llength $nets] > 2} {error "more than two top-plate nets: $nets"}
     set spines {}
-    foreach net $nets side {left right} {
+    foreach net $nets side [lrange {left right} 0 [llength $nets]-1] {
         set sx [expr {$side eq "left" ? -3.0 : $x_right + 1.0}]
         set ys {}
         dict for {key xs} $lines {
