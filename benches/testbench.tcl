@@ -157,7 +157,8 @@ proc tb::write {path text} {
 }
 
 # Runs one deck in its folder with one thread. Any ngspice error, or a
-# measure that failed, ends the bench with an error.
+# measure that failed, ends the bench with an error. A gmin-stepping warning
+# that ngspice recovers from is not one.
 proc tb::ngspice {deck} {
     set dir [file dirname $deck]
     write [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
@@ -172,7 +173,7 @@ proc tb::ngspice {deck} {
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    foreach pattern {{^Error} {^ERROR} {failed} {Simulation interrupted} {fatal error}} {
+    foreach pattern {{^Error} {^ERROR} {failed!} {timestep too small} {Simulation interrupted} {fatal error}} {
         if {[regexp -line -nocase -- $pattern $text line]} {
             error "ngspice reported a fault in $deck: [lindex [split $line \n] 0]"
         }

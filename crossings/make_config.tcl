@@ -121,10 +121,10 @@ foreach block $blocks {
     }
 }
 
-foreach bench {tone ac margins} {
+foreach bench {tone ac margins startup} {
     append text "\[\[bench\]\]\nname    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"\ncell    = \[$cells\]\n\n"
 }
-foreach bench {cmfb startup} {
+foreach bench {cmfb} {
     append text "\[\[bench\]\]\nname = \"$bench\"\ndeck = \"benches/$bench.sp\"\n\n"
 }
 
