@@ -164,3 +164,19 @@ The p-channel well margin was taken as 0.36 um instead of 0.18 um, so neighbouri
 -------------------------------------
 
 The ``integ_a`` bench first used the real bias cell, and signoff judged its row as met on the schematic, because thesk_bias has no layout. The bench now sinks the bias cell's nominal 2.5 uA outputs, so its row judges the drawn block alone.
+
+3.7 Latch-up distance of the wider pair fingers
+-----------------------------------------------
+
+After the transconductors were reworked, the first DRC run of the integrator gave 14 LU.3 errors ("P-diff distance to N-tap must be < 15.0um"). The pair's 15 um fingers put the far end of their diffusion more than 15 um from the tap strip above the row. A second tap strip is drawn below every p-channel row whose fingers are wider than 12 um.
+
+3.8 Decoupling capacitor larger than the generator draws
+--------------------------------------------------------
+
+The first vcm decoupling capacitor of the reset cell was one 35 x 35 um MIM. Magic's generator draws a MIM capacitor at most 30 um a side, so LVS compared 1225 um2 in the schematic with 900 um2 in the layout. The capacitor is two 25 x 25 um units.
+
+3.9 Start-up bench probed devices that the extraction renames
+-------------------------------------------------------------
+
+With the drawn integrator in the filter, every run of the start-up deck gave no value, because the deck named the tails of gm1, gm2 and CMFB A by their schematic instances, which the flat extraction renumbers and splits into fingers. The start-up bench is now a Tcl command bench that finds each tail's fingers by their drain and source nets in the netlist that runs and sums their currents.
+
