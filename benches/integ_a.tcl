@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] testbench.tcl]
 
 set dir  [tb::env SIGNOFF_DIR]
 set code $tb::code_nominal
-lassign [tb::code_levels $code] t0 t1 t2
 
 # gm1 drives the node open loop, with gm2's inputs held at the common mode
 # and the common-mode loop closed as in the core. The node carries the
@@ -37,12 +36,7 @@ rfb_n    vcm_src inbn 1k
 * ----------------------------------------------------------------------------
 * Trim code and control through kit cells
 * ----------------------------------------------------------------------------
-vt0      t0_src  0 $t0
-vt1      t1_src  0 $t1
-vt2      t2_src  0 $t2
-xbuf_t0  t0_src  0 0 vddio vddio t0 sky130_fd_sc_hd__buf_1
-xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
-xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1
+[tb::trim_inputs $code]
 vpd      pd_src  0 0
 xinv_pd  pd_src  0 0 vddio vddio pdb sky130_fd_sc_hd__inv_2
 xbuf_pd  pd_src  0 0 vddio vddio pd  sky130_fd_sc_hd__buf_2

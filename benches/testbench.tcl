@@ -47,6 +47,17 @@ proc tb::code_levels {code {high {{vdd}}}} {
     return $levels
 }
 
+# Trim code lines driven through kit buffers from vddio
+proc tb::trim_inputs {code} {
+    lassign [code_levels $code] t0 t1 t2
+    return "vt0      t0_src  0 $t0
+vt1      t1_src  0 $t1
+vt2      t2_src  0 $t2
+xbuf_t0  t0_src  0 0 vddio vddio t0 sky130_fd_sc_hd__buf_1
+xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
+xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1"
+}
+
 # The fixture around thesk_core. Options:
 #   -code N        trim code (default 3)
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")
@@ -58,8 +69,6 @@ proc tb::code_levels {code {high {{vdd}}}} {
 proc tb::fixture {args} {
     array set opt {-code 3 -input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
     array set opt $args
-    lassign [code_levels $opt(-code)] t0 t1 t2
-
     set text "
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -83,12 +92,7 @@ rin_n    inn_src inn 1k
 * ----------------------------------------------------------------------------
 * Trim code and control through kit buffers
 * ----------------------------------------------------------------------------
-vt0      t0_src  0 $t0
-vt1      t1_src  0 $t1
-vt2      t2_src  0 $t2
-xbuf_t0  t0_src  0 0 vddio vddio t0 sky130_fd_sc_hd__buf_1
-xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
-xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1
+[trim_inputs $opt(-code)]
 vpd      pd_src  0 $opt(-pd)
 rpd      pd_src  pd_in 1k
 xbuf_pd  pd_in   0 0 vddio vddio pd sky130_fd_sc_hd__buf_2

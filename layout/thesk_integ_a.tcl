@@ -333,22 +333,27 @@ proc res_chain {names devices} {
     return $sides
 }
 
-# Resistor bars laid across, first bar on top, joined in a meander on metal 1;
-# only the two ends of the chain leave the array.
-proc place_res {names devices x y} {
+# Resistor bars of one cell laid across at x, y, as its box, its middle and
+# the x of its right and left heads
+proc bar_cell {names devices x y} {
     set first [dict get $devices [lindex $names 0]]
-    set count [llength $names]
     set name [new_name]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::[dict get $first model] $name \
-        l [dict get $first l] nx $count guard 0
+        l [dict get $first l] nx [llength $names] guard 0
     select cell $name
     clockwise 90
     select clear
     lassign [settle $name $x $y] x0 y0 x1 y1
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set head(0) [expr {$x1 - $::res_head}]
-    set head(1) [expr {$x0 + $::res_head}]
+    return [list $x0 $y0 $x1 $y1 [expr {($y0 + $y1) / 2.0}] \
+        [expr {$x1 - $::res_head}] [expr {$x0 + $::res_head}]]
+}
+
+# Resistor bars laid across, first bar on top, joined in a meander on metal 1;
+# only the two ends of the chain leave the array.
+proc place_res {names devices x y} {
+    set count [llength $names]
+    lassign [bar_cell $names $devices $x $y] x0 y0 x1 y1 cy head(0) head(1)
     set sides [res_chain $names $devices]
     for {set i 0} {$i < $count - 1} {incr i} {
         set side [expr {$i % 2 ? 1 : 0}]
@@ -384,19 +389,8 @@ proc bar_heads {names devices} {
 }
 
 proc place_bars {names devices x y} {
-    set first [dict get $devices [lindex $names 0]]
     set count [llength $names]
-    set name [new_name]
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::[dict get $first model] $name \
-        l [dict get $first l] nx $count guard 0
-    select cell $name
-    clockwise 90
-    select clear
-    lassign [settle $name $x $y] x0 y0 x1 y1
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set head(0) [expr {$x1 - $::res_head}]
-    set head(1) [expr {$x0 + $::res_head}]
+    lassign [bar_cell $names $devices $x $y] x0 y0 x1 y1 cy head(0) head(1)
     set terminals {}
     foreach bar_head [bar_heads $names $devices] {
         lassign $bar_head net i side offset direction
