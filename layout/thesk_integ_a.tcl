@@ -267,17 +267,25 @@ proc place_tap {kind net x y} {
     return [list $x0 $y $x1 $y1 [list [list $net $cx [expr {$y + 0.2}] m1 down]]]
 }
 
-# A tap strip along the top of a row keeps every diffusion near a tap, and
-# joins the taps at the row ends in local interconnect.
-proc tap_strip {kind taps x1 y top} {
+# Contacted substrate strip, 0.41 um high from y0, from the first tap to x1;
+# returns its diffusion layer
+proc strip_body {kind taps x1 y0} {
     set diffusion [expr {$kind eq "pfet" ? "nsubdiff" : "psubdiff"}]
     set contact [expr {$kind eq "pfet" ? "nsubdiffcont" : "psubdiffcont"}]
-    set y0 [expr {$top + 0.3}]
     set y1 [expr {$y0 + 0.41}]
     set x0 [tcl::mathfunc::min {*}$taps]
     rect $diffusion $x0 $y0 $x1 $y1
     rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
     rect locali $x0 [expr {$y0 + 0.04}] $x1 [expr {$y1 - 0.04}]
+    return $diffusion
+}
+
+# A tap strip along the top of a row keeps every diffusion near a tap, and
+# joins the taps at the row ends in local interconnect.
+proc tap_strip {kind taps x1 y top} {
+    set y0 [expr {$top + 0.3}]
+    set y1 [expr {$y0 + 0.41}]
+    set diffusion [strip_body $kind $taps $x1 $y0]
     foreach tx $taps {
         rect $diffusion $tx [expr {$y + $::tap_height - 0.2}] [expr {$tx + 0.5}] $y1
         rect locali [expr {$tx + 0.165}] [expr {$y + $::tap_height - 0.2}] \
@@ -300,13 +308,7 @@ proc needs_lower_strip {elements kind} {
 }
 
 proc lower_tap_strip {kind taps x1 y row_y} {
-    set diffusion [expr {$kind eq "pfet" ? "nsubdiff" : "psubdiff"}]
-    set contact [expr {$kind eq "pfet" ? "nsubdiffcont" : "psubdiffcont"}]
-    set y1 [expr {$y + 0.41}]
-    set x0 [tcl::mathfunc::min {*}$taps]
-    rect $diffusion $x0 $y $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-    rect locali $x0 [expr {$y + 0.04}] $x1 [expr {$y1 - 0.04}]
+    set diffusion [strip_body $kind $taps $x1 $y]
     foreach tx $taps {
         rect $diffusion $tx $y [expr {$tx + 0.5}] [expr {$row_y + 0.2}]
         rect locali [expr {$tx + 0.165}] [expr {$y + 0.04}] \
