@@ -63,7 +63,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 # kept in its log and the report is written from its figures.
 CROSSINGS := build/crossings
 
-crossings: netlists decks cosim
+crossings: netlists decks cosim layout
 	@mkdir -p $(CROSSINGS)
 	tclsh crossings/make_config.tcl $(CROSSINGS)/thesk_crossings.toml
 	signoff run $(CROSSINGS)/thesk_crossings.toml > $(CROSSINGS)/run.log 2>&1 || true

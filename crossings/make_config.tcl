@@ -69,6 +69,13 @@ schematic = \"build/netlist/{cell}.spice\"
 bench     = \"startup\"
 reason    = \"analog leaf cells have no logic; the specification rows judge them in the whole filter\"
 
+# The first integrator is simulated extracted, as in the project's own run.
+\[\[cell\]\]
+name       = \"thesk_integ_a\"
+layout     = \"build/layout/thesk_integ_a.gds\"
+schematic  = \"spice/thesk_integ_a.spice\"
+parasitics = \"c\"
+
 \[spice\]
 include = \[\"\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\]
 
@@ -121,8 +128,11 @@ foreach block $blocks {
     }
 }
 
+# The margins bench finds each device by its schematic name, so it keeps the
+# first integrator's schematic.
 foreach bench {tone ac margins startup} {
-    append text "\[\[bench\]\]\nname    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"\ncell    = \[$cells\]\n\n"
+    set bench_cells [expr {$bench eq "margins" ? $cells : "$cells, \"thesk_integ_a\""}]
+    append text "\[\[bench\]\]\nname    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"\ncell    = \[$bench_cells\]\n\n"
 }
 foreach bench {cmfb} {
     append text "\[\[bench\]\]\nname = \"$bench\"\ndeck = \"benches/$bench.sp\"\n\n"

@@ -60,7 +60,7 @@ Figures in this section come from ``signoff sim signoff/thesk.toml BENCH --corne
 2.1 Load stacks out of room at hot corners
 ------------------------------------------
 
-Idle operating points of the first cut in the filter gave the OUT loads 0.037 V above saturation at ff_hot, the gm4 tails -0.004 V at ss_cold and 0.055 V at ss_hot, and the CMFB sense pairs 0.06 to 0.07 V of drain-source voltage at ff_hot. The ``gmcell`` bench on the first-cut netlists gave 8.37 MOhm per side at tt and 2.07 MOhm at ff_hot. The stacked long loads needed 0.52 V at ff_hot. The loads became single fingers on res_high_po source resistors with an NMOS cascode above them, the tails moved to 0.13 V saturation voltage, and the CMFB got degenerated diodes. Gain is within 0.1 dB and THD at most -56.5 dBc at every corner in the ``tone`` bench.
+Idle operating points of the first cut in the filter gave the OUT loads 0.037 V above saturation at ff_hot, the gm4 tails -0.004 V at ss_cold and 0.055 V at ss_hot, and the CMFB sense pairs 0.06 to 0.07 V of drain-source voltage at ff_hot. The ``gmcell`` bench on the first-cut netlists gave 8.37 MOhm per side at tt and 2.07 MOhm at ff_hot. The stacked long loads needed 0.52 V at ff_hot. The loads became single fingers on res_high_po source resistors with an NMOS cascode above them, the tails moved to 0.13 V saturation voltage, and the CMFB got degenerated diodes. In the CI run whose table is in the README, gain is within 0.105 dB and THD at most -56.4 dBc at every corner.
 
 2.2 Source degeneration alone left the output resistance low
 -------------------------------------------------------------
@@ -70,7 +70,7 @@ Resistor-degenerated loads without a cascode gave 7.5 MOhm at tt and 5.6 MOhm at
 2.3 Systematic common-mode error from unequal fingers
 -----------------------------------------------------
 
-The reworked CMFB first held V1 and OUT 6 to 9 mV high. Its reference diode used one 16 um finger while the tails used 8 um fingers, so the mirror ratio was 2.06 instead of 2. Every device of the mirror now has 8 um fingers, and the ``cmfb`` bench gives at most 4.9 mV of error at every corner.
+The reworked CMFB first held V1 and OUT 6 to 9 mV high. Its reference diode used one 16 um finger while the tails used 8 um fingers, so the mirror ratio was 2.06 instead of 2. Every device of the mirror now has 8 um fingers, and the ``cmfb`` bench gives at most 3.4 mV of error at the five corners of the CI run whose table is in the README.
 
 2.4 Long input pair squeezed the tails at ss_cold
 -------------------------------------------------
@@ -115,7 +115,7 @@ Scratch runs rejected these: long NMOS and PMOS switches to vcm (a -125 mV glitc
 2.12 Tail line in a limit cycle after the two reworks met
 --------------------------------------------------------
 
-Once the reworked transconductors and the wake-up circuits were merged, the ``startup`` bench gave 40 us at every corner. A scratch copy of its deck at tt showed the gm3 tail line in a limit cycle (ib_gm3 between 0.556 and 0.640 V, the gm3 tails between 7.7 and 16.7 uA). The slew replicas in the bias cell still copied the first cut's mirrors, which made them 1/32 of the new damping-cell mirror, so the replica never reached its trip point and the slew sink kept switching. On the unit cells' lines the replica was 1/8, and the tails overshot to 8.3 uA against 5.3 uA. Every replica is now a quarter of its cell's mirror, and the worst start-up is 3.50 us at ss_cold.
+Once the reworked transconductors and the wake-up circuits were merged, the ``startup`` bench gave 40 us at every corner. A scratch copy of its deck at tt showed the gm3 tail line in a limit cycle (ib_gm3 between 0.556 and 0.640 V, the gm3 tails between 7.7 and 16.7 uA). The slew replicas in the bias cell still copied the first cut's mirrors, which made them 1/32 of the new damping-cell mirror, so the replica never reached its trip point and the slew sink kept switching. On the unit cells' lines the replica was 1/8, and the tails overshot to 8.3 uA against 5.3 uA. Every replica is now a quarter of its cell's mirror, and the worst start-up is 3.38 us at ss_cold in the CI run whose table is in the README.
 
 2.13 Late load gate line moved VCM again
 ----------------------------------------
@@ -125,7 +125,7 @@ After the merge the ``startup`` bench moved VCM by 19 to 39 mV. The new load gat
 2.14 VCM spike from the CMFB tail nodes
 ---------------------------------------
 
-The boost left 11 to 16 mV, a 20 ns spike when the CMFB tails turn on. In power-down the CMFB tail nodes float, and the falling bias line pulls them to -0.85 V at ff_hot. When the tails conduct the nodes jump to 1.1 to 1.3 V, and the reference pair couples 14 fC (tt) to 21 fC (ff_hot) into the pin. A pull-up of those nodes to vdd in power-down was tried in a scratch run and rejected, because the pair then conducts into the clamped cmo and VCM moved by 137 to 170 mV. The spike is absorbed in the reset cell instead, by switches to vcm at L=16 and 2.5 pF of MIM decoupling on vcm, which gives at most 5.8 mV at every corner. Its cause in the CMFB stays as it is.
+The boost left 11 to 16 mV, a 20 ns spike when the CMFB tails turn on. In power-down the CMFB tail nodes float, and the falling bias line pulls them to -0.85 V at ff_hot. When the tails conduct the nodes jump to 1.1 to 1.3 V, and the reference pair couples 14 fC (tt) to 21 fC (ff_hot) into the pin. A pull-up of those nodes to vdd in power-down was tried in a scratch run and rejected, because the pair then conducts into the clamped cmo and VCM moved by 137 to 170 mV. The spike is absorbed in the reset cell instead, by switches to vcm at L=16 and 2.5 pF of MIM decoupling on vcm, which gives at most 7.0 mV at every corner in the CI run whose table is in the README, with the extracted first integrator and the supply-dip case. Its cause in the CMFB stays as it is.
 
 2.15 Common-mode loop of the first integrator reversed at one crossing
 -----------------------------------------------------------------------

@@ -2,7 +2,20 @@
 
 Thesk is a fully differential second-order gm-C low-pass filter for SKY130, the anti-alias stage of a bridge-sensor ADC channel. It has a 100 kHz Butterworth response with 0 dB passband gain, a 3-bit cutoff trim, power-down, and a wake-up sequencer that raises READY once the output has settled. The transconductors are sized from the per-device, per-source noise split of ngspice `.noise`.
 
-This first cut is the whole circuit at transistor level, schematic only, with the sequencer co-simulated in ngspice. Corners are run in CI but not closed, and the layout, the Verilog-A model and the sequencer's own testbenches are not built yet (section 5).
+The macro has the pins below.
+
+| Pin        | Direction | Level                                   | Timing                                                        |
+|------------|-----------|-----------------------------------------|---------------------------------------------------------------|
+| VDD, VSS   | supply    | 1.62 to 1.98 V                          | PD high while VDD ramps                                       |
+| INP, INN   | input     | 400 mVpp differential, common mode 0.6 V | passband to 100 kHz                                          |
+| OUTP, OUTN | output    | common mode 0.6 V, 1 pF per side, no DC load | held at VCM while RST is high                            |
+| VCM        | input     | 0.6 V reference, up to 10 kOhm source   | valid before PD is released                                   |
+| PD         | input     | CMOS, active high                       | asynchronous                                                  |
+| CLK        | input     | CMOS, 2 MHz                             | runs from PD release until READY                              |
+| TRIM[2:0]  | input     | CMOS, static                            | nominal code 3, set before PD is released                     |
+| READY      | output    | CMOS                                    | rises on the 44th CLK edge after PD falls, falls with PD      |
+
+PD clears READY and closes the reset switches at once. After its release passes a two-stage synchroniser, the sequencer holds RST for 10 cycles while the bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles later, when the output is within 1 % for a 200 mV differential DC input.
 
 ## 1 Design
 
@@ -20,68 +33,104 @@ Four transconductors and two integrators form a two-integrator loop. Each integr
  PD, CLK --> thesk_seq --> RST, READY       TRIM[2:0] --> capacitor banks
 ```
 
-Each transconductor is a pfet_01v8_lvt pair in weak inversion with its well at VDD, split PMOS tails and seven 15.6 kOhm res_high_po units between the sources, which gave 12.62 uS in an AC run of the cell alone at tt with its outputs held at 0.6 V. The NMOS loads are stacked long-channel devices split into three fixed fingers and one finger driven by the common-mode feedback. The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction (0.734 in the filter, section 2).
+<img src="doc/thesk_integ_a_layout.png" alt="Layout of thesk_integ_a" width="400" align="right">
+
+The first integrator, `thesk_integ_a` (gm1, gm2, CMFB A, its two capacitor banks and its reset switch), is drawn by `layout/thesk_integ_a.tcl` in Magic and simulated extracted in every filter bench. Its layout is shown on the right: the two transconductors mirrored about the axis with the CMFB between them, and the capacitor banks below.
+
+Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt. A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value. The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+
+The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies and 2.5 pF of MIM decoupling on VCM. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 7.0 mV at wake-up (section 2).
 
 The leaf cells are listed below.
 
-| Cell            | Source                     | Content                                                      |
-|-----------------|----------------------------|--------------------------------------------------------------|
-| `thesk_gm`      | `cells/thesk_gm.sch`       | degenerated PMOS transconductor, 15 uA                       |
-| `thesk_gm_q`    | `cells/thesk_gm_q.sch`     | damping transconductor, 7/5 of `thesk_gm`                    |
-| `thesk_cmfb`    | `cells/thesk_cmfb.sch`     | differential-difference CMFB amplifier, 7.5 uA               |
-| `thesk_capbank` | `cells/thesk_capbank.sch`  | 13.5 pF fixed MIM plus 2, 4 and 8 pF switched units           |
-| `thesk_reset`   | `cells/thesk_reset.sch`    | transmission gates to vcm and across the outputs             |
-| `thesk_bias`    | `cells/thesk_bias.sch`     | beta multiplier on res_high_po with start-up, six 2.5 uA sinks |
+| Cell            | Source                     | Content                                                        |
+|-----------------|----------------------------|----------------------------------------------------------------|
+| `thesk_gm`      | `cells/thesk_gm.sch`       | degenerated PMOS transconductor with cascoded loads            |
+| `thesk_gm_q`    | `cells/thesk_gm_q.sch`     | damping transconductor, 7/5 of `thesk_gm`                      |
+| `thesk_cmfb`    | `cells/thesk_cmfb.sch`     | differential-difference CMFB amplifier                         |
+| `thesk_capbank` | `cells/thesk_capbank.sch`  | fixed MIM plus 2, 4 and 8 pF switched units                    |
+| `thesk_reset`   | `cells/thesk_reset.sch`    | output short, weak switches to VCM, VCM decoupling             |
+| `thesk_bias`    | `cells/thesk_bias.sch`     | beta multiplier on res_high_po with continuous start-up        |
 
-The levels above them are hand-written SPICE in `spice/` (`thesk_integ_a`, `thesk_integ_b`, `thesk_core`), and the sequencer is `rtl/thesk_seq.sv`, run through d_cosim with Verilator behind kit buffer cells (`spice/thesk_seq_io.spice`).
+The levels above them are hand-written SPICE in `spice/` (`thesk_integ_a`, `thesk_integ_b`, `thesk_core`), and the sequencer is `rtl/thesk_seq.sv`, run on VDD through d_cosim with Verilator behind kit buffer cells (`spice/thesk_seq_io.spice`).
 
-## 2 Results at the typical corner
+## 2 Results
 
-The figures below are from `signoff run signoff/thesk.toml` (the run that `make check` makes in CI), tt corner, schematic with estimated wire loads. Offset is the sigma of 30 fixed-seed mismatch samples.
+<!-- results table: generated by tools/results_table.tcl -->
+The table below is generated by `tools/results_table.tcl` from the
+`spec/values.csv` of `signoff run signoff/thesk.toml` (the command that
+`make check` runs in CI), written at 2026-12-25 14:59 UTC. Each cell is the worst value
+at that corner, and a value in bold misses its limit.
 
-| Row                         | Figure          | Limit           | Bench       |
-|-----------------------------|-----------------|-----------------|-------------|
-| Passband gain at 10 kHz     | -0.254 dB       | ±0.5 dB         | `tone`      |
-| THD, 400 mVpp at 10 kHz     | -57.9 dBc       | -45 dBc         | `tone`      |
-| Cutoff (code 3)             | 100.1 kHz       | 75 to 125 kHz   | `ac`        |
-| Pole Q                      | 0.734           | 0.601 to 0.813  | `ac`        |
-| Input noise, 10 Hz to 100 kHz | 64.9 uVrms    | 80 uVrms        | `noise`     |
-| Flicker corner (stretch)    | 2.29 kHz        | 2 kHz           | `noise`     |
-| Offset sigma                | 1.62 mV         | 5 mV            | `offset`    |
-| Wake-up to READY            | 21.76 us        | 25 us           | `wakeup`    |
-| Supply current              | 89.0 uA         | 220 uA          | `supply`    |
-| CMFB phase margin, worst    | 84.4 deg        | 45 deg          | `cmfb`      |
-| Bias start-up, worst        | 3.49 us         | 5 us            | `startup`   |
+| Row                      | Limit              | tt      | ss_cold | ss_hot  | ff_cold | ff_hot  | Netlist |
+|--------------------------|--------------------|---------|---------|---------|---------|---------|-----------|
+| function_typical         | -0.5 to 0.5 dB     | -0.0685 | -       | -       | -       | -       | schematic |
+| function                 | -0.5 to 0.5 dB     | -0.0685 | -0.0553 | -0.0776 | -0.0675 | -0.1042 | schematic |
+| cutoff                   | 75 to 125 kHz      | 97.15   | 99.71   | 92      | 102.6   | 93.78   | schematic |
+| q                        | 0.60095 to 0.81305 | 0.7319  | 0.7395  | 0.74    | 0.7277  | 0.7298  | schematic |
+| noise_typical            | at most 80 uVrms   | 66.92   | -       | -       | -       | -       | schematic |
+| noise_slow_hot           | at most 110 uVrms  | -       | -       | 86.79   | -       | -       | schematic |
+| offset                   | at most 5 mV       | 3.08    | -       | -       | -       | -       | schematic |
+| thd                      | at most -45 dBc    | -63.68  | -64.04  | -62.32  | -60.89  | -56.38  | schematic |
+| wakeup                   | at most 25 us      | 21.75   | 21.76   | 21.76   | 21.75   | 21.75   | schematic |
+| supply_current           | at most 220 uA     | 101.6   | -       | -       | -       | -       | schematic |
+| powerdown_current        | at most 5 uA       | -       | -       | -       | -       | 0.1588  | schematic |
+| cmfb_phase_margin        | at least 45 deg    | 62.38   | 63.07   | 65.31   | 58.31   | 62.62   | schematic |
+| bias_startup             | at most 5 us       | 1.674   | 3.376   | 1.829   | 1.607   | 1.274   | schematic |
+| flicker_corner (stretch) | at most 2 kHz      | 1.728   | -       | -       | -       | -       | schematic |
+| thd_stretch (stretch)    | at most -55 dBc    | -63.68  | -64.04  | -62.32  | -60.89  | -56.38  | schematic |
+| cmfb_loop_gain           | at least 40 dB     | 56.08   | 45.73   | 51.36   | 59.05   | 56.8    | schematic |
+| cmfb_cm_error            | -10 to 10 mV       | -3.035  | -2.92   | -3.015  | -2.846  | -3.346  | schematic |
+| gm_output_resistance     | at least 20 Mohm   | 27.51   | 29.74   | 31.01   | 23.3    | 20.69   | schematic |
+| wakeup_settled_at_ready  | at most 0          | 0       | 0       | 0       | 0       | 0       | schematic |
+| vcm_wakeup               | at most 10 mV      | 4.098   | 1.45    | 4.094   | 6.839   | 6.994   | schematic |
 
-The power-down current is specified at ff_hot, where the same run gives 0.022 uA against 5 uA. At the other corners the run misses three rows, which are listed with their figures in `signoff/pending`.
+Statistical rows: offset at tt is the sigma of 30 samples.
+<!-- end of results table -->
+
+The filter benches (`tone`, `ac`, `noise`, `startup`, `wakeup`) simulate `thesk_integ_a` extracted by Magic with its capacitances, and the other blocks as schematics with estimated wire loads. The run's netlist column reads `schematic` for every row, although the cells file of each of these benches opens with `thesk_integ_a, extracted by Magic`. The offset row is the sigma of 30 fixed-seed mismatch samples on the schematic. Against the design targets that sit inside the limits, two figures of that run fall short: the CMFB phase margin at ff_cold (58.3 deg against 60 deg) and the damping cell's output resistance (19.7 Mohm per side at tt in the gmcell bench, against 20 Mohm), and the ff_hot gain error (-0.104 dB) sits on its 0.1 dB target. The crossings of supply, temperature and opposite passives, and 30 mismatch samples of the tone and AC benches, are run outside CI by `make crossings`, and its generator writes them into `doc/crossings.rst`. In its run of 2026-12-25 15:44 UTC every crossing meets every binding row, and the stretch THD row misses -55 dBc at three crossings at 1.62 V (worst -50.84 dBc at ss transistors with low passives and -40 C).
 
 ## 3 Noise split
 
-The noise bench runs `.noise` on the whole filter with per-device output and passes the rawfile to `tools/noisesplit.tcl`, which refers each device's thermal and flicker spectra to the input and integrates them over the band. In the tt run of section 2 the largest single contributors are the first integrator's load devices, each near 3.3 % of the band's power. Summed by role over the full table of that run, the shares are as follows.
+The noise bench runs `.noise` on the whole filter with per-device output and passes the rawfile to `tools/noisesplit.tcl`, which refers each device's thermal and flicker spectra to the input and integrates them over 10 Hz to 100 kHz. The table below sums the full table of the tt noise bench of the run in section 2 (66.9 uVrms, flicker corner 1.73 kHz) by device type. The extracted integrator's devices carry only numbers, so the type stands in for the role.
 
-| Source                                        | Share of input noise power |
-|-----------------------------------------------|----------------------------|
-| NMOS loads, fixed fingers, thermal            | 34.9 %                     |
-| PMOS tails, thermal                           | 18.9 %                     |
-| Degeneration resistors, thermal               | 16.9 %                     |
-| NMOS loads, CMFB fingers, thermal             | 11.5 %                     |
-| NMOS loads, flicker                           | 12.3 %                     |
-| PMOS tails, flicker                           | 2.8 %                      |
-| Input pairs, thermal and flicker              | 2.6 %                      |
+| Devices                                                   | Source  | Share of input noise power |
+|-----------------------------------------------------------|---------|----------------------------|
+| res_high_po (degeneration, load source resistors)         | thermal | 42.2 %                     |
+| pfet_01v8 (tails and their mirrors)                       | thermal | 33.5 %                     |
+| nfet_01v8 (loads and cascodes)                            | thermal | 9.6 %                      |
+| pfet_01v8 (tails and their mirrors)                       | flicker | 8.0 %                      |
+| nfet_01v8 (loads and cascodes)                            | flicker | 4.2 %                      |
+| pfet_01v8_lvt (input pairs, CMFB sense pairs)             | thermal and flicker | 2.3 %          |
 
-The input pairs are under 3 %, so they are sized for offset alone, and the loads and tails run at the largest saturation voltage that the headroom allows (0.24 V at tt in an operating point of the cell alone). gm1 and gm2 carry three quarters of the total, because gm3 and gm4 are suppressed in the passband by the first integrator.
+The first integrator carries 75.2 % of the total and the second 24.6 %, because gm3 and gm4 are suppressed in the passband by the first integrator. The largest single contributors are eight source resistors of the first integrator's loads, 2.35 % each. The input pairs are under 3 %, so they are sized for offset and output resistance alone.
 
-## 4 Building and checking
+## 4 Layout
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, xschem, Tcl 8.6, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
+`make layout` runs `layout/thesk_integ_a.tcl` in Magic, which reads the device sizes from the netlists and places the kit's devices and wires without a router. Each input pair is a common-centroid quad with a dummy at each row end, tails, loads and degeneration are interdigitated with dummies, and the P and N units of the banks are interleaved. `signoff run signoff/thesk_integ_a.toml` checks DRC and LVS, extracts it, and measures its unity-gain frequency at code 3 with ideal 2.5 uA bias sinks at tt and two extremes. The table below gives the figures of that run, made on the extracted netlist. Its DRC runs without the density and antenna rules, which the command leaves out for this block.
+
+| Figure                          | tt     | ss_cold | ff_hot | Limit         |
+|---------------------------------|--------|---------|--------|---------------|
+| Unity-gain frequency at code 3  | 92.67 kHz | 80.37 kHz | 109.0 kHz | 75 to 125 kHz |
+| DRC errors                      | 0      |         |        | 0             |
+| LVS                             | match  |         |        | match         |
+| Area                            | 189,020 um2 |    |        |               |
+
+The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds about 1.75 pF to each node, and the trim search of the filter benches absorbs it. The planted fault `tests/faults/dummy_gate_on_signal.patch` ties a dummy's gate to a signal net, and in the same run LVS fails on the patched copy, so the fault is caught. `make layout-picture` redraws the PNG.
+
+## 5 Building and checking
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, xschem, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
 
 ```
-make          # netlists from xschem, the d_cosim library, the generated decks
+make          # netlists from xschem, the d_cosim library, the generated decks, the layout
 make check    # tcltest suite, signoff run on each configuration, then signoff/pending
 ```
 
-`.ci/run` installs what Debian provides and calls `make check`. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+`make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the layout's PNG.
 
-## 5 Open items
+`.ci/run` installs what Debian provides and calls `make check`. `signoff` is required: it is the project's sign-off command, and `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a row fails, and every such row is listed in `signoff/pending`.
 
-`signoff/pending` is the single list of what is not met or not built: the rows missed at corners, the drawn and extracted first integrator, the Verilog-A model and its agreement bench, the sequencer's testbench, reset test and OpenROAD flow, the planted faults, the crossing runs outside CI and the datasheet. The design review of the plan and its fixes are in `doc/design_review.rst`, and the failures met while building are in `doc/failures.rst`.
+## 6 Open items
+
+`signoff/pending` is the single list of what is not met or not built. Every transistor row of the filter is met at the five corners in the run of section 2. What stays open is the Verilog-A model and its agreement bench, the sequencer's own testbench, reset test and OpenROAD flow with their eight rows, three planted faults, and the datasheet. The stretch THD row missed at three crossings is listed there too. The design review and its fixes are in `doc/design_review.rst`, and the failures met while building are in `doc/failures.rst`.
