@@ -49,6 +49,14 @@ proc statistics {list} {
         [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]
 }
 
+# A list under its lead sentence, or the sentence for an empty list
+proc bullets {items lead {empty ""}} {
+    if {![llength $items]} { return "$empty\n" }
+    set text "$lead\n\n"
+    foreach item $items { append text "- $item\n" }
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Saturation margins
 # ----------------------------------------------------------------------------
@@ -131,15 +139,12 @@ foreach name $shown {
     lappend unit_list "$name [expr {$unit eq "" ? "(no unit)" : "in $unit"}]"
 }
 append text "The units are: [join $unit_list {, }].\n\n"
-if {[llength $missed]} {
-    append text "The crossings miss these binding rows, each listed in signoff/pending:\n\n"
-    foreach miss $missed { append text "- $miss\n" }
-} else {
-    append text "Every crossing meets every binding row run here.\n"
-}
+append text [bullets $missed \
+    "The crossings miss these binding rows, each listed in signoff/pending:" \
+    "Every crossing meets every binding row run here."]
 if {[llength $stretch_missed]} {
-    append text "\nThe crossings miss these stretch rows, which gate nothing and are listed in signoff/pending:\n\n"
-    foreach miss $stretch_missed { append text "- $miss\n" }
+    append text \n[bullets $stretch_missed \
+        "The crossings miss these stretch rows, which gate nothing and are listed in signoff/pending:"]
 }
 
 append text "
@@ -200,12 +205,8 @@ foreach name $names {
         lappend leaving "$name at $corner: [format %.3f [dict get $corner_margins $corner $name]] V"
     }
 }
-if {[llength $leaving]} {
-    append text "\nThese devices leave saturation at a peak of the tone:\n\n"
-    foreach entry $leaving { append text "- $entry\n" }
-} else {
-    append text "\nNo device leaves saturation at a peak of the tone.\n"
-}
+append text \n[bullets $leaving "These devices leave saturation at a peak of the tone:" \
+    "No device leaves saturation at a peak of the tone."]
 
 set out [open $target w]
 puts -nonewline $out $text
