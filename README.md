@@ -37,7 +37,7 @@ Four transconductors and two integrators form a two-integrator loop. Each integr
 
 The first integrator, `thesk_integ_a` (gm1, gm2, CMFB A, its two capacitor banks and its reset switch), is drawn by `layout/thesk_integ_a.tcl` in Magic and simulated extracted in every filter bench. Its layout is shown on the right: the two transconductors mirrored about the axis with the CMFB between them, and the capacitor banks below.
 
-Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt. A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value. The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, `doc/failures.rst` section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
 
 The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies and 2.5 pF of MIM decoupling on VCM. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 7.0 mV at wake-up (section 2).
 
@@ -107,7 +107,7 @@ The first integrator carries 75.2 % of the total and the second 24.6 %, because 
 
 ## 4 Layout
 
-`make layout` runs `layout/thesk_integ_a.tcl` in Magic, which reads the device sizes from the netlists and places the kit's devices and wires without a router. Each input pair is a common-centroid quad with a dummy at each row end, tails, loads and degeneration are interdigitated with dummies, and the P and N units of the banks are interleaved. `signoff run signoff/thesk_integ_a.toml` checks DRC and LVS, extracts it, and measures its unity-gain frequency at code 3 with ideal 2.5 uA bias sinks at tt and two extremes. The table below gives the figures of that run, made on the extracted netlist. Its DRC runs without the density and antenna rules, which the command leaves out for this block.
+`make layout` runs `layout/thesk_integ_a.tcl` in Magic, which reads the device sizes from the netlists and places the kit's devices and wires without a router. Each input pair is a common-centroid quad with a dummy at each row end, tails, loads and degeneration are interdigitated with dummies, and the P and N units of the banks are interleaved. `signoff run signoff/thesk_integ_a.toml` checks DRC and LVS, extracts it, and measures its unity-gain frequency at code 3 with ideal 2.5 uA bias sinks at tt and two extremes. The table below gives the figures of that run as `make check` made it on 2026-12-25 (the same in the working tree and in a clean clone), on the extracted netlist. Its DRC runs without the density and antenna rules, which the command leaves out for this block.
 
 | Figure                          | tt     | ss_cold | ff_hot | Limit         |
 |---------------------------------|--------|---------|--------|---------------|
@@ -116,7 +116,7 @@ The first integrator carries 75.2 % of the total and the second 24.6 %, because 
 | LVS                             | match  |         |        | match         |
 | Area                            | 189,020 um2 |    |        |               |
 
-The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds about 1.75 pF to each node, and the trim search of the filter benches absorbs it. The planted fault `tests/faults/dummy_gate_on_signal.patch` ties a dummy's gate to a signal net, and in the same run LVS fails on the patched copy, so the fault is caught. `make layout-picture` redraws the PNG.
+The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds about 1.75 pF to each node (`doc/design_review.rst` section 5), and the trim search of the filter benches absorbs it. The planted fault `tests/faults/dummy_gate_on_signal.patch` ties a dummy's gate to a signal net, and in the same run LVS fails on the patched copy, so the fault is caught. `make layout-picture` redraws the PNG.
 
 ## 5 Building and checking
 
