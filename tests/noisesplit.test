@@ -295,6 +295,46 @@ test corner-top {the table holds the requested number of rows} -body {
     llength [table [split_case corner -top 2]]
 } -result 2
 
+# Input-referred densities of the corner case: thermal is the white sum
+# without the gate term, flicker is that sum times knee/f, both over the
+# gain squared peak^2/(1 + (f/pole)^2).
+proc spectra_case {name} {
+    set path [file join $::work $name.txt]
+    file delete $path
+    split_case corner -spectra $path
+    set lines {}
+    foreach line [split [string trim [slurp $path]] \n] {
+        if {[string match #* $line]} continue
+        lappend lines $line
+    }
+    return $lines
+}
+
+test spectra-densities {input-referred thermal and flicker at every frequency} -body {
+    set notes ""
+    set lines [spectra_case spectra]
+    if {[llength $lines] != [llength [cases::grid]]} {
+        append notes "[llength $lines] lines for [llength [cases::grid]] frequencies\n"
+    }
+    foreach line $lines frequency [cases::grid] {
+        lassign $line written total thermal flicker
+        set gain [expr {$cases::peak ** 2 / (1 + ($frequency / $cases::pole) ** 2)}]
+        set hot [expr {$cases::white * (1 + $cases::drain + $cases::body)}]
+        set gate [expr {$cases::white * $cases::gate}]
+        set pink [expr {$hot * $cases::knee / $frequency}]
+        append notes [check "frequency" $written $frequency 1e-5]
+        append notes [check "thermal at $frequency" $thermal [expr {sqrt($hot / $gain)}] 1e-4]
+        append notes [check "flicker at $frequency" $flicker [expr {sqrt($pink / $gain)}] 1e-4]
+        append notes [check "total at $frequency" $total \
+            [expr {sqrt(($hot + $gate + $pink) / $gain)}] 1e-4]
+    }
+    return $notes
+} -result ""
+
+test spectra-no-file {-spectra without a name exits 1} -body {
+    lindex [split_run [file join $::work corner.raw] -spectra] 0
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Orders, totals and crossings
 # ----------------------------------------------------------------------------

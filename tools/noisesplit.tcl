@@ -241,7 +241,7 @@ proc corner {frequencies flicker thermal} {
 # Command line
 # ----------------------------------------------------------------------------
 
-set usage {usage: tclsh noisesplit.tcl ?-band F1 F2? ?-top N? FILE
+set usage {usage: tclsh noisesplit.tcl ?-band F1 F2? ?-top N? ?-spectra OUT? FILE
 
 FILE is the ASCII rawfile that ngspice writes from the noise1 plot of
 ".noise v(outp,outn) vsrc dec N f1 f2 1". The band defaults to 10 Hz to
@@ -263,10 +263,15 @@ still 0, and a reader of "name = value" lines finds no corner figure.
 A device total is never added to its own sources, and a device that reports
 a total only is counted once as other. The sources of all devices must add
 up to onoise_spectrum in power within 0.1 %, or the file is rejected. Any
-error exits with status 1 and one line on stderr.}
+error exits with status 1 and one line on stderr.
+
+-spectra OUT writes the input-referred densities over the whole sweep, one
+line a frequency: frequency in Hz, then the total, thermal and flicker
+densities in V/rtHz.}
 
 set band {10.0 1e5}
 set top 10
+set spectra_file ""
 set files {}
 for {set i 0} {$i < $argc} {incr i} {
     set word [lindex $argv $i]
@@ -287,6 +292,12 @@ for {set i 0} {$i < $argc} {incr i} {
             set top [lindex $argv [incr i]]
             if {![string is digit -strict $top] || $top < 1} {
                 fail "-top needs a positive count"
+            }
+        }
+        -spectra {
+            set spectra_file [lindex $argv [incr i]]
+            if {$spectra_file eq ""} {
+                fail "-spectra needs a file name"
             }
         }
         default {
@@ -422,4 +433,21 @@ puts [format "%-*s  %-8s  %9s  %9s" $width device kind share_pct in_uvrms]
 foreach row $rows {
     lassign $row device kind share referred
     puts [format "%-*s  %-8s  %9.4g  %9.4g" $width $device $kind $share $referred]
+}
+
+# ----------------------------------------------------------------------------
+# Input-referred spectra
+# ----------------------------------------------------------------------------
+
+if {$spectra_file ne ""} {
+    if {[catch {open $spectra_file w} out]} {
+        fail "cannot write $spectra_file"
+    }
+    puts $out "# frequency_hz  total_v_rthz  thermal_v_rthz  flicker_v_rthz"
+    foreach frequency $frequencies total $input \
+            hot [scale $thermal $gains] pink [scale $flicker $gains] {
+        puts $out [format "%.6e  %.6e  %.6e  %.6e" $frequency \
+            [expr {sqrt($total)}] [expr {sqrt($hot)}] [expr {sqrt($pink)}]]
+    }
+    close $out
 }
