@@ -13,6 +13,8 @@ set deck "* cutoff and Q at code $code
 [tb::levels $tb::root][tb::fixture -code $code]
 .control
 [tb::ac_control $code]
+set wr_singlescale
+wrdata [file join $dir ac.txt] hdb$code
 .endc
 .end
 "

@@ -24,7 +24,8 @@ write $raw
 "
 tb::ngspice [tb::write [file join $dir noise.sp] $deck]
 
-if {[catch {exec tclsh [file join $tb::root tools noisesplit.tcl] -band 10 100e3 -top 12 $raw} split]} {
+if {[catch {exec tclsh [file join $tb::root tools noisesplit.tcl] -band 10 100e3 -top 12 \
+        -spectra [file join $dir noise_density.txt] $raw} split]} {
     error "noise split failed: $split"
 }
 puts "trim_code = $code"

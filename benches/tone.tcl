@@ -7,8 +7,13 @@ source [file join [file dirname [info script]] testbench.tcl]
 set dir  [tb::env SIGNOFF_DIR]
 set code [tb::trim_search $dir]
 
+# The output is also kept on a 20 ns grid for the datasheet's spectrum.
 set deck [tb::tone_deck $code {v(outp) v(outn) v(inp) v(inn) v(ready)} \
-    "fourier $tb::tone_frequency v(outp)-v(outn) v(inp)-v(inn)"]
+    "fourier $tb::tone_frequency v(outp)-v(outn) v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+linearize vout
+set wr_singlescale
+wrdata [file join $dir tone.txt] vout"]
 set log [tb::ngspice [tb::write [file join $dir tone.sp] $deck]]
 
 if {[tb::value $log ready_end] < 0.9} {
