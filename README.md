@@ -120,7 +120,7 @@ The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds ab
 
 ## 5 Building and checking
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, xschem, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, Icarus Verilog, xschem, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
 
 ```
 make          # netlists from xschem, the d_cosim library, the generated decks, the layout
