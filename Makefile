@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 DECKS    := offset supply powerdown cmfb gmcell
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists decks check test crossings clean
+.PHONY: all netlists decks check test crossings datasheet clean
 
 all: netlists decks
 
@@ -36,6 +36,9 @@ check: all
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
+	mkdir -p $(BUILD)/doc; \
+	tclsh tools/datasheet.tcl -run "this check's signoff run" build/signoff/thesk \
+	  doc/crossings.rst $(BUILD)/doc/datasheet.md || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -76,6 +79,16 @@ crossings: netlists decks cosim layout
 	done
 	tclsh crossings/report.tcl build/signoff/thesk_crossings \
 	  $(CROSSINGS)/thesk_crossings.toml doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Datasheet, written from a whole signoff run of signoff/thesk.toml
+# ----------------------------------------------------------------------------
+# RUN_NAME names the run in the datasheet, for example its commit and date.
+RUN_FOLDER ?= build/signoff/thesk
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to name the run"; exit 1; }
+	tclsh tools/datasheet.tcl -run "$(RUN_NAME)" $(RUN_FOLDER) doc/crossings.rst doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

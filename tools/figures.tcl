@@ -84,6 +84,48 @@ proc figures::values {path bounds} {
     return [list $values $corners]
 }
 
+# Limit of a row in words
+proc figures::limit {low high unit} {
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
+    if {$low ne "" && $high ne ""} { return "$low to $high$unit" }
+    if {$low ne ""} { return "at least $low$unit" }
+    return "at most $high$unit"
+}
+
+# Table rows (name, limit, worst value at each corner, netlists) of every
+# row with values, in the order of the bounds, and the statistical rows in
+# words. A value that misses its row is in bold.
+proc figures::corner_rows {bounds values corners} {
+    set rows {}
+    set statistics {}
+    dict for {row fields} $bounds {
+        if {![dict exists $values $row]} continue
+        lassign $fields low high about unit stretch
+        set cells [list [expr {$stretch ? "$row (stretch)" : $row}] [limit $low $high $unit]]
+        set netlists {}
+        foreach corner $corners {
+            set cell "-"
+            dict for {where entry} [dict get $values $row] {
+                if {$where eq $corner || [string match "$corner, *" $where]} {
+                    lassign $entry value unit netlist
+                    if {$netlist ni $netlists} { lappend netlists $netlist }
+                    set cell [format %.4g $value]
+                    if {[misses $bounds $row $value]} {
+                        set cell "**$cell**"
+                    }
+                    if {$where ne $corner} {
+                        lappend statistics "$row at [string map [list "$corner, " "$corner is the "] $where]"
+                    }
+                }
+            }
+            lappend cells $cell
+        }
+        lappend cells [join $netlists ", "]
+        lappend rows $cells
+    }
+    return [list $rows $statistics]
+}
+
 # Column widths of a table
 proc figures::widths {heading rows} {
     set widths [lmap cell $heading {string length $cell}]
@@ -115,7 +157,7 @@ proc figures::rst_table {heading rows} {
 # Markdown table
 proc figures::markdown_table {heading rows} {
     set widths [widths $heading $rows]
-    set text "| [line $heading $widths { | }] |\n"
+    set text "| [join [lmap cell $heading width $widths {format %-*s $width $cell}] { | }] |\n"
     append text "|[join [lmap width $widths {string repeat - [expr {$width + 2}]}] |]|\n"
     foreach row $rows {
         append text "| [join [lmap cell $row width $widths {format %-*s $width $cell}] { | }] |\n"
