@@ -77,6 +77,18 @@ crossings: netlists decks cosim layout
 	tclsh crossings/report.tcl build/signoff/thesk_crossings \
 	  $(CROSSINGS)/thesk_crossings.toml doc/crossings.rst
 
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+# RUN_NAME is printed under every plot and must name the run that made RUN
+# (for example 'signoff run signoff/thesk.toml, commit abc1234').
+RUN      ?= build/signoff/thesk/spec
+RUN_NAME ?=
+
+.PHONY: plots
+plots:
+	tclsh tools/plots.tcl -run '$(RUN_NAME)' $(RUN)
+
 clean:
 	rm -rf $(BUILD)
 
