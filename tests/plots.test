@@ -204,6 +204,15 @@ test file-truncated {a record cut short is an error} -body {
     plots::last_period $path [plots::table $path 2] $period
 } -returnCodes error -match glob -result "*tone.txt holds 4000 samples, less than one period"
 
+test footnote-wrap {a long run name takes two footnote lines} -body {
+    set lines [plots::footnote [string repeat "word " 30]]
+    list [llength $lines] [expr {max([string length [lindex $lines 0]], [string length [lindex $lines 1]]) <= $plots::footnote_width}]
+} -result {2 1}
+
+test footnote-long {a run name beyond two footnote lines is an error} -body {
+    plots::footnote [string repeat "word " 60]
+} -returnCodes error -result "-run is too long for the two footnote lines of a plot"
+
 # ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------

@@ -7,12 +7,13 @@ package require csv
 
 namespace eval plots {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable corners    {tt ss_cold ss_hot ff_cold ff_hot}
-    variable harmonics  20
-    variable pd_release 1e-6
-    variable wake_span  40e-6
-    variable size       {640 400}
-    variable colours    {tt #000000 ss_cold #1f5fbf ss_hot #7f3fbf ff_cold #1f9f8f ff_hot #cf3f1f}
+    variable corners        {tt ss_cold ss_hot ff_cold ff_hot}
+    variable harmonics      20
+    variable pd_release     1e-6
+    variable wake_span      40e-6
+    variable size           {640 400}
+    variable footnote_width 112
+    variable colours        {tt #000000 ss_cold #1f5fbf ss_hot #7f3fbf ff_cold #1f9f8f ff_hot #cf3f1f}
 }
 source [file join $plots::root benches testbench.tcl]
 
@@ -217,16 +218,42 @@ proc plots::block {name rows} {
     return "${text}EOD\n"
 }
 
+# Run name as footnote lines that fit the width of a plot
+proc plots::footnote {run} {
+    variable footnote_width
+    set lines {}
+    set line "Run:"
+    foreach word [regexp -all -inline {\S+} $run] {
+        if {[string length "$line $word"] > $footnote_width} {
+            lappend lines $line
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    if {[llength $lines] > 2} {
+        error "-run is too long for the two footnote lines of a plot"
+    }
+    return $lines
+}
+
 proc plots::preamble {png title run} {
     variable size
-    return "set terminal pngcairo size [join $size ,] font 'Sans,10' noenhanced
+    set text "set terminal pngcairo size [join $size ,] font 'Sans,10' noenhanced
 set output [quote $png]
 set encoding utf8
 set title [quote $title]
-set label 1 [quote "Run: $run"] at screen 0.01, 0.025 font ',8' textcolor rgb '#606060'
 set bmargin 5
 set grid xtics ytics mxtics mytics linecolor rgb '#d8d8d8'
 "
+    set lines [footnote $run]
+    set height [expr {0.012 + 0.03 * [llength $lines]}]
+    foreach line $lines tag {11 12} {
+        set height [expr {$height - 0.03}]
+        append text "set label $tag [quote $line] at screen 0.01, $height font ',8' textcolor rgb '#606060'\n"
+    }
+    return $text
 }
 
 proc plots::magnitude {run_folder png run} {
