@@ -285,6 +285,19 @@ test run-folders {a bench may be read from a folder of its own} -body {
     lindex [plots_run -run $name -nodraw -wakeup $other -work [file join $work gp] $run] 0
 } -result 0
 
+# The tool is run by absolute path, so an empty PATH hides only gnuplot.
+test run-no-gnuplot {drawing without gnuplot is refused} -body {
+    make_run $run
+    set path $env(PATH)
+    set env(PATH) ""
+    try {
+        lassign [plots_run -run $name -out [file join $work png] -work [file join $work gp] $run] status out err
+    } finally {
+        set env(PATH) $path
+    }
+    list $status [string trim $err] [glob -nocomplain -directory [file join $work png] *.png]
+} -result {1 {plots: gnuplot is not on the path} {}}
+
 test run-unnamed {no -run is refused} -body {
     lassign [plots_run -nodraw -work [file join $work gp] $run] status out err
     list $status [string match "plots: -run must name*" $err]
