@@ -81,14 +81,20 @@ crossings: netlists decks cosim layout
 	  $(CROSSINGS)/thesk_crossings.toml doc/crossings.rst
 
 # ----------------------------------------------------------------------------
-# Datasheet, written from a whole signoff run of signoff/thesk.toml
+# Datasheet and its plots, from a whole signoff run of signoff/thesk.toml
 # ----------------------------------------------------------------------------
-# RUN_NAME names the run in the datasheet, for example its commit and date.
+# RUN_NAME names the run in the datasheet and under every plot, for example
+# 'signoff run signoff/thesk.toml, commit abc1234, 2026-12-25'.
 RUN_FOLDER ?= build/signoff/thesk
+RUN_NAME   ?=
 
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to name the run"; exit 1; }
 	tclsh tools/datasheet.tcl -run "$(RUN_NAME)" $(RUN_FOLDER) doc/crossings.rst doc/datasheet.md
+
+.PHONY: plots
+plots:
+	tclsh tools/plots.tcl -run '$(RUN_NAME)' $(RUN_FOLDER)/spec
 
 clean:
 	rm -rf $(BUILD)
