@@ -129,7 +129,7 @@ make check    # tcltest suite, signoff run on each configuration, then signoff/p
 
 `make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the layout's PNG.
 
-`make plots RUN=FOLDER RUN_NAME='...'` redraws the datasheet's plots (`doc/plot_*.png`) with `tools/plots.tcl` from a run folder, by default `build/signoff/thesk/spec` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
+`make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
 
 `.ci/run` installs what Debian provides and calls `make check`. `signoff` is required: it is the project's sign-off command, and `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a row fails, and every such row is listed in `signoff/pending`.
 
