@@ -82,3 +82,4 @@ clean:
 
 -include rtl/rules.mk
 -include layout/rules.mk
+-include flow/rules.mk

@@ -36,23 +36,36 @@ print vos_mv
 # ----------------------------------------------------------------------------
 # Supply currents, averaged over the last 10 us of a transient
 # ----------------------------------------------------------------------------
-# The co-simulated sequencer and its kit cells run on vdd, so their current
-# is part of both figures.
-proc current_deck {name title figure stop pd} {
-    deck $name $title "[tb::levels][tb::sequencer]
-[tb::fixture -pd $pd -rst sequencer]
-.save i(vdd)
+# The sequencer runs as the flow's synthesised kit cells on vdd, so the
+# current of its flip-flops and buffers is part of both figures. RST and
+# READY are printed at the end of each run, and the running deck also prints
+# when they switch.
+proc current_deck {name title figure stop pd {events ""}} {
+    deck $name $title "[tb::levels][tb::sequencer_gates]
+[tb::fixture -pd $pd -rst gates]
+.save i(vdd) v(rst) v(ready)
+
+* The sequencer's flip-flops are kit transistors without junction areas, so
+* their latch nodes hold almost no charge. At reltol 1e-3 to 1e-4 a time point
+* could settle a latch in the wrong state, and the counter lost or repeated
+* counts, so the tolerance is tightened until it counts at tt and ff_hot.
+.options reltol=1e-5
 .control
 tran 50n ${stop}u
 meas tran average avg i(vdd) from=[expr {$stop - 10}]u to=${stop}u
 let $figure = -1e6*average
 print $figure
-.endc
+meas tran rst_end find v(rst) at=${stop}u
+meas tran ready_end find v(ready) at=${stop}u
+$events.endc
 "
 }
 
 # running at code 3, after PD is released and the sequencer has freed RST
-current_deck supply "Thesk supply current, running" idd_ua 60 {pwl(0 {vdd} 1u {vdd} 1.005u 0)}
+current_deck supply "Thesk supply current, running" idd_ua 60 {pwl(0 {vdd} 1u {vdd} 1.005u 0)} \
+    "meas tran rst_fall when v(rst)=0.9 fall=1
+meas tran ready_rise when v(ready)=0.9 rise=1
+"
 
 # PD held high, so the sequencer holds RST high and READY low
 current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}}

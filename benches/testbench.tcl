@@ -38,6 +38,14 @@ proc tb::sequencer {{root {$ROOT}}} {
         ".include $root/spice/thesk_seq_io.spice" ""] "\n"]
 }
 
+# The flow's synthesised netlist as kit cells, so that the flip-flops draw
+# their own current
+proc tb::sequencer_gates {{root {$ROOT}}} {
+    return [join [list \
+        ".include $root/build/gates/thesk_seq_gates.spice" \
+        ".include $root/spice/thesk_seq_gates_io.spice" ""] "\n"]
+}
+
 # Bits of a trim code as supply-referred source levels
 proc tb::code_levels {code {high {{vdd}}}} {
     set levels {}
@@ -63,7 +71,8 @@ xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1"
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")
 #   -pd SPEC       PD source value (default: low)
 #   -rst SPEC      RST source value (default: low); "sequencer" lets the
-#                  co-simulated sequencer drive RST from PD and the clock
+#                  co-simulated sequencer drive RST from PD and the clock,
+#                  and "gates" its synthesised kit cells
 #   -supply SPEC   core supply value (default {vdd})
 #   -io SPEC       bench driver supply value (default {vdd})
 proc tb::fixture {args} {
@@ -97,14 +106,15 @@ vpd      pd_src  0 $opt(-pd)
 rpd      pd_src  pd_in 1k
 xbuf_pd  pd_in   0 0 vddio vddio pd sky130_fd_sc_hd__buf_2
 "
-    if {$opt(-rst) eq "sequencer"} {
+    if {$opt(-rst) in {sequencer gates}} {
+        set sequencer [expr {$opt(-rst) eq "gates" ? "thesk_seq_gates_io" : "thesk_seq_io"}]
         append text "
 * ----------------------------------------------------------------------------
 * Wake-up sequencer on a 2 MHz clock
 * ----------------------------------------------------------------------------
 vclk     clk_src 0 pulse(0 {vdd} 250n 3n 3n 247n 500n)
 rclk     clk_src clk 1k
-xseq     vdd     0 clk pd_in rst ready thesk_seq_io
+xseq     vdd     0 clk pd_in rst ready $sequencer
 cready   ready   0 20f
 "
     } else {

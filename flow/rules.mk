@@ -1,0 +1,33 @@
+# ============================================================================
+# rules.mk                       Sequencer gates for the supply decks
+# ============================================================================
+
+FLOW_HOME     ?= /opt/orfs/flow
+GATES_BUILD   := $(BUILD)/gates
+GATES_VERILOG := $(GATES_BUILD)/orfs/results/sky130hd/thesk_seq/base/1_2_yosys.v
+GATES_SPICE   := $(GATES_BUILD)/thesk_seq_gates.spice
+KIT_CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+.PHONY: gates
+
+all: gates
+
+gates: $(GATES_SPICE)
+
+# ----------------------------------------------------------------------------
+# Synthesis step of the stock flow
+# ----------------------------------------------------------------------------
+$(GATES_VERILOG): rtl/thesk_seq.sv flow/config.mk flow/constraint.sdc flow/rules.mk
+	rm -rf $(GATES_BUILD)/orfs
+	@mkdir -p $(GATES_BUILD)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(GATES_BUILD)/orfs FLOW_VARIANT=base NUM_CORES=2 synth \
+	  > $(GATES_BUILD)/synth.log 2>&1 || { tail -n 30 $(GATES_BUILD)/synth.log; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Kit-cell subcircuit
+# ----------------------------------------------------------------------------
+$(GATES_SPICE): $(GATES_VERILOG) tools/gates_spice.tcl
+	tclsh tools/gates_spice.tcl $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice \
+	  $(KIT_CELLS)/lef/sky130_fd_sc_hd.lef $< thesk_seq_gates $@
