@@ -132,6 +132,11 @@ The boost left 11 to 16 mV, a 20 ns spike when the CMFB tails turn on. In power-
 
 The crossings run gave loop A of the ``cmfb`` bench -83.9 dB with -148 deg at 10 Hz at ss transistors with low passives, 1.62 V and -40 C, and loop B 37.4 dB, while V1 held within 5.1 mV of vcm. Low resistors raise every bias current by about 40 % there, so the tails of the transconductors lose their headroom (gm/gds of the gm2 tail from 101 to 35) and pass input common mode to their outputs. That closes a positive common-mode path from V1 through the second integrator and gm2 back to V1, with a gain of about 1.11 while loop A is open, so loop A has a right-half-plane pole and the closed loop is stable. Scratch runs confirmed it: breaking that path at DC turned loop A to +66.1 dB. The CMFB's sense and reference pairs went from W=8 to W=24, which gives +78.1 dB for loop A and 41.5 dB for loop B at that crossing. The path itself stays, because its cause is the tails' headroom at that crossing, and the smallest phase margin over the crossings is 57.2 deg.
 
+2.16 Sequencer gates lost counts in the supply decks
+---------------------------------------------------
+
+With the flow's synthesised sequencer as kit cells in the supply deck, READY rose at 24.75 us instead of 22.75 us, four clock cycles late, while the same gate netlist counted correctly in an Icarus run with the kit's Verilog models. Scratch ngspice runs of the gates alone, behind their kit buffers and with the deck's clock and PD sources, showed the counter missing, repeating or doubling counts, and a flip-flop output changed state while its clock and reset were still. The result depended on the solver's tolerances rather than settling. At tt, ``reltol`` at 1e-3 and 3e-4 failed, and so did Gear integration and ``trtol=1`` at 1e-3, and 1e-4 and 1e-5 counted exactly. At ff_hot, 1e-4 failed as well and so did ``chgtol`` at 1e-16 and 1e-17, while 1e-5 counted exactly with either integration method. The kit's cell netlists carry no junction areas, so the latch nodes of the flip-flops hold almost no charge, and a loosely converged time point can settle a latch in the wrong state. The supply and power-down decks now set ``reltol=1e-5``, and the supply deck prints when RST falls and READY rises. The other benches keep the co-simulated sequencer and the default tolerance.
+
 3 Failures met drawing the first integrator
 ===========================================
 

@@ -134,3 +134,18 @@ make check    # tcltest suite, signoff run on each configuration, then signoff/p
 ## 6 Open items
 
 `signoff/pending` is the single list of what is not met or not built. Every transistor row of the filter is met at the five corners in the run of section 2. What stays open is the Verilog-A model and its agreement bench, the sequencer's own testbench, reset test and OpenROAD flow with their eight rows, three planted faults, and the datasheet. The stretch THD row missed at three crossings is listed there too. The design review and its fixes are in `doc/design_review.rst`, and the failures met while building are in `doc/failures.rst`.
+
+## 7 Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow for sky130hd with the configuration in `flow/` (a 40 um square core, a 2 MHz clock, PD as an asynchronous input with no timed path, and a 5 % on-chip-variation derate in the SDC). The flow repairs the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners together, and the `sequencer_flow` bench then times the final database with its extracted parasitics, one corner at a time. The bench measures the derate by timing the worst paths again without it. The table below gives the figures of `signoff sim signoff/thesk.toml sequencer_flow --corner tt`, whose flow run took 67 s on two cores.
+
+| Figure                          | Value     | Limit         |
+|---------------------------------|-----------|---------------|
+| Detailed-route violations       | 0         | 0             |
+| Derate                          | 5.0 %     | at least 5 %  |
+| Setup slack, slow corner        | 398.0 ns  | at least 0    |
+| Hold slack, slow corner         | 0.682 ns  | at least 0    |
+| Setup slack, fast corner        | 399.4 ns  | at least 0    |
+| Hold slack, fast corner         | 0.208 ns  | at least 0    |
+
+The flow is the one installed at `$FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys, OpenROAD and KLayout, and it runs in the bench's own folder. `make` runs the flow's synthesis step alone and converts its gate netlist into a subcircuit of kit cells (`tools/gates_spice.tcl`, pins mapped by name from each cell's `.subckt` line). The supply and power-down decks simulate these gates behind the same kit buffers as the co-simulated sequencer (`spice/thesk_seq_gates_io.spice`), so both figures include the current of the flip-flops, while the tone, wake-up and start-up benches keep the co-simulated sequencer. These two decks run at `reltol=1e-5`, because the kit's flip-flops lost counts at looser tolerances (`doc/failures.rst` section 2.16).
