@@ -21,7 +21,8 @@ $(GATES_VERILOG): rtl/thesk_seq.sv flow/config.mk flow/constraint.sdc flow/rules
 	rm -rf $(GATES_BUILD)/orfs
 	@mkdir -p $(GATES_BUILD)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/$(GATES_BUILD)/orfs FLOW_VARIANT=base NUM_CORES=2 synth \
+	  PDK_ROOT=$(PDK_ROOT) WORK_HOME=$(CURDIR)/$(GATES_BUILD)/orfs FLOW_VARIANT=base \
+	  NUM_CORES=2 synth \
 	  > $(GATES_BUILD)/synth.log 2>&1 || { tail -n 30 $(GATES_BUILD)/synth.log; exit 1; }
 	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
 
