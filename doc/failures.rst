@@ -135,7 +135,7 @@ The crossings run gave loop A of the ``cmfb`` bench -83.9 dB with -148 deg at 10
 2.16 Sequencer gates lost counts in the supply decks
 ---------------------------------------------------
 
-With the flow's synthesised sequencer as kit cells in the supply deck, READY rose at 24.75 us instead of 22.75 us, four clock cycles late, while the same gate netlist counted correctly in an Icarus run with the kit's Verilog models. Scratch ngspice runs of the gates alone, behind their kit buffers and with the deck's clock and PD sources, showed the counter missing, repeating or doubling counts, and a flip-flop output changed state while its clock and reset were still. The result depended on the solver's tolerances rather than settling. At tt, ``reltol`` at 1e-3 and 3e-4 failed, and so did Gear integration and ``trtol=1`` at 1e-3, and 1e-4 and 1e-5 counted exactly. At ff_hot, 1e-4 failed as well and so did ``chgtol`` at 1e-16 and 1e-17, while 1e-5 counted exactly with either integration method. The kit's cell netlists carry no junction areas, so the latch nodes of the flip-flops hold almost no charge, and a loosely converged time point can settle a latch in the wrong state. The supply and power-down decks now set ``reltol=1e-5``, and the supply deck prints when RST falls and READY rises. The other benches keep the co-simulated sequencer and the default tolerance.
+With the flow's synthesised sequencer as kit cells in the supply deck, READY rose at 24.75 us instead of 22.75 us, four clock cycles late, while the same gate netlist counted correctly in an Icarus run with the kit's Verilog models. Scratch ngspice runs of the gates alone, behind their kit buffers and with the deck's clock and PD sources, showed the counter missing, repeating or doubling counts, and a flip-flop output changed state while its clock and reset were still. The result depended on the solver's tolerances rather than settling. At tt, ``reltol`` at 1e-3 and 3e-4 failed, and so did Gear integration and ``trtol=1`` at 1e-3, and 1e-4 and 1e-5 counted exactly. At ff_hot, 1e-4 failed as well and so did ``chgtol`` at 1e-16 and 1e-17, while 1e-5 counted exactly with either integration method. The kit's cell netlists carry no junction areas, so the latch nodes of the flip-flops hold almost no charge, and a loosely converged time point can settle a latch in the wrong state. The supply and power-down decks now set ``reltol=1e-5``, and the supply deck prints when RST falls and READY rises, at 6.75 us and 22.75 us both at tt and at ff_hot, as with the co-simulated sequencer. The tighter tolerance makes the supply bench take 424 s at tt instead of 78 s. The other benches keep the co-simulated sequencer and the default tolerance.
 
 3 Failures met drawing the first integrator
 ===========================================
