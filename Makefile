@@ -102,3 +102,4 @@ clean:
 -include rtl/rules.mk
 -include layout/rules.mk
 -include model/rules.mk
+-include flow/rules.mk
