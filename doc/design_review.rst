@@ -158,3 +158,33 @@ The cases below were found by the runs of this stage and are kept with their cov
      - moderate
      - The trim search absorbs it; every bench of the filter simulates the extracted integrator
      - rows cutoff and q with the extracted thesk_integ_a, row unity_gain of the drawn block
+
+6 Cases found with the model, the sequencer's checks and the planted faults
+===========================================================================
+
+The cases below were found while the model, the sequencer's benches and flow and the planted faults were built, and are kept with their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the flow's gates in the supply deck, the kit's flip-flops lost or repeated counts at the default solver tolerance, and READY rose four cycles late (24.75 us after the start instead of 22.75 us), so the running current would have been taken in a wrong state
+     - serious
+     - The supply and power-down decks run at ``reltol=1e-5`` and print when RST falls and READY rises (doc/failures.rst section 2.16)
+     - rows supply_current and powerdown_current
+   * - Once the sequencer's flip-flops are counted, with the clock running during power-down, the power-down current at ff_hot rises from 0.159 uA to 0.538 uA (``signoff sim`` of the powerdown bench), as finding 5 of section 4 foresaw
+     - minor
+     - None needed, the row's limit is 5 uA
+     - row powerdown_current
+   * - The planted swap of the CMFB inputs reaches only CMFB B, because the drawn first integrator is simulated from its layout, which a schematic patch leaves alone
+     - minor
+     - None needed. Loop B's reversed sign drags loop A with it and the cmfb rows fail at every corner, and a swap drawn in the layout would fail LVS of the drawn block
+     - faults cmfb_sense_swapped_margin and cmfb_sense_swapped_gain
+   * - The model's input noise is white plus flicker fitted at 1 kHz and 50 kHz, so it misses the rise of the transistors' input density towards the band edge and reads 4 to 5 % low (``signoff sim`` of the model bench at tt, ss_hot and ff_cold)
+     - minor
+     - None. The own row model_noise holds the error to 10 %
+     - own row model_noise at every corner

@@ -17,6 +17,8 @@ The macro has the pins below.
 
 PD clears READY and closes the reset switches at once. After its release passes a two-stage synchroniser, the sequencer holds RST for 10 cycles while the bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles later, when the output is within 1 % for a 200 mV differential DC input.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the wake-up timing, the results at every corner, the mismatch and crossing runs, the largest noise contributors, the figure of merit and the model's agreement, with plots of the main curves.
+
 ## 1 Design
 
 Four transconductors and two integrators form a two-integrator loop. Each integrator node carries 20 pF a side at trim code 3.
@@ -118,26 +120,15 @@ The first integrator carries 75.2 % of the total and the second 24.6 %, because 
 
 The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds about 1.75 pF to each node (`doc/design_review.rst` section 5), and the trim search of the filter benches absorbs it. The planted fault `tests/faults/dummy_gate_on_signal.patch` ties a dummy's gate to a signal net, and in the same run LVS fails on the patched copy, so the fault is caught. `make layout-picture` redraws the PNG.
 
-## 5 Building and checking
+## 5 Verilog-A model
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, Icarus Verilog, xschem, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
+`model/thesk.va` is the filter as its state equations: Gm1 to Gm4, the node capacitances C1 and C2 and conductances, an input offset, input-referred white and flicker noise, and PD holding both nodes at VCM. `make` compiles it with OpenVAF. The `model` bench sets every parameter from transistor runs at the corner and at the trim code that the ac bench finds. Each Gm and node conductance comes from both integrators on the real bias with their common-mode loops closed, the node capacitances are measured in place in the whole filter by current injection at V1 and OUT, and the offset and the noise densities at 1 kHz and 50 kHz come from the whole filter. The bench then compares the model's cutoff, Q, passband gain and integrated noise with the transistor filter's. The locked row model_cutoff holds the cutoff error to 5 %, and own rows hold Q to 5 %, gain to 0.1 dB and noise to 10 %. The per-corner figures are in section 8 of the datasheet.
 
-```
-make          # netlists from xschem, the d_cosim library, the generated decks, the layout
-make check    # tcltest suite, signoff run on each configuration, then signoff/pending
-```
+The planted fault `tests/faults/damping_unit_count.patch` builds the damping cell at the integrating unit count. In a patched copy at tt, the ac bench's Q rose from 0.7319 to 1.005, failing row q, and the model's own Q from 0.7275 to 1.000, because the model bench reads gm3 from the netlist it simulates. The planted fault `tests/faults/cmfb_sense_swapped.patch` swaps the CMFB's sense and reference inputs and fails rows cmfb_phase_margin and cmfb_loop_gain.
 
-`make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the layout's PNG.
+## 6 Sequencer
 
-`make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
-
-`.ci/run` installs what Debian provides and calls `make check`. `signoff` is required: it is the project's sign-off command, and `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a row fails, and every such row is listed in `signoff/pending`.
-
-## 6 Open items
-
-`signoff/pending` is the single list of what is not met or not built. Every transistor row of the filter is met at the five corners in the run of section 2. What stays open is the Verilog-A model and its agreement bench, the sequencer's own testbench, reset test and OpenROAD flow with their eight rows, three planted faults, and the datasheet. The stretch THD row missed at three crossings is listed there too. The design review and its fixes are in `doc/design_review.rst`, and the failures met while building are in `doc/failures.rst`.
-
-## 7 Sequencer flow
+`rtl/thesk_seq.sv` has a self-checking testbench, `rtl/tb/thesk_seq_tb.sv`, which the `sequencer` bench builds with Verilator and runs from 16 fixed seeds of random initial register states. Its named checks cover the normal wake-up, READY's exact edge after releases at four offsets from a clock edge, PD asserted one cycle before the terminal count, PD pulses shorter than a clock period, and a stopped clock, and it prints `failures = N`. The `sequencer_reset` bench runs `rtl/tb/thesk_seq_reset_tb.sv` in Icarus from X-initialised registers and counts unknown outputs after PD with the clock running, stopped low and stopped high. The planted fault `tests/faults/ready_without_sync.patch` enables the count by PD's release itself, so RST and READY come two edges early and the testbench fails.
 
 The sequencer goes through the stock OpenROAD flow for sky130hd with the configuration in `flow/` (a 40 um square core, a 2 MHz clock, PD as an asynchronous input with no timed path, and a 5 % on-chip-variation derate in the SDC). The flow repairs the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners together, and the `sequencer_flow` bench then times the final database with its extracted parasitics, one corner at a time. The bench measures the derate by timing the worst paths again without it. The table below gives the figures of `signoff sim signoff/thesk.toml sequencer_flow --corner tt`, whose flow run took 67 s on two cores.
 
@@ -151,3 +142,22 @@ The sequencer goes through the stock OpenROAD flow for sky130hd with the configu
 | Hold slack, fast corner         | 0.208 ns  | at least 0    |
 
 The flow is the one installed at `$FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys, OpenROAD and KLayout, and it runs in the bench's own folder. `make` runs the flow's synthesis step alone and converts its gate netlist into a subcircuit of kit cells (`tools/gates_spice.tcl`, pins mapped by name from each cell's `.subckt` line). The supply and power-down decks simulate these gates behind the same kit buffers as the co-simulated sequencer (`spice/thesk_seq_gates_io.spice`), so both figures include the current of the flip-flops, while the tone, wake-up and start-up benches keep the co-simulated sequencer. These two decks run at `reltol=1e-5`, because the kit's flip-flops lost counts at looser tolerances (`doc/failures.rst` section 2.16).
+
+## 7 Building and checking
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim, Verilator, Icarus Verilog, OpenVAF, xschem, Magic, the OpenROAD flow scripts at `$FLOW_HOME` with their Yosys, OpenROAD and KLayout, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. Two commands build and check everything:
+
+```
+make          # netlists, the d_cosim library, the model, the sequencer's gates, the decks, the layout
+make check    # tcltest suite, signoff run on each configuration, then signoff/pending
+```
+
+`make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the layout's PNG.
+
+`make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
+
+`.ci/run` installs what Debian provides and calls `make check`. `signoff` is required: it is the project's sign-off command, and `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a row fails, and every such row is listed in `signoff/pending`.
+
+## 8 Open items
+
+`signoff/pending` is the single list of what is not met or not built. Every row of the specification is met at the five corners in the run of section 2, and the four planted faults of `signoff/thesk.toml` and the layout fault of `signoff/thesk_integ_a.toml` are caught. What stays listed is the stretch THD row, missed at three crossings at 1.62 V and gating nothing. The design review and its fixes are in `doc/design_review.rst`, and the failures met while building are in `doc/failures.rst`.
