@@ -48,13 +48,7 @@ rvcm     vcm_src vcm 10k
 * ----------------------------------------------------------------------------
 * Trim code and control through kit cells
 * ----------------------------------------------------------------------------
-[tb::trim_inputs $code]
-vpd      pd_src  0 0
-xinv_pd  pd_src  0 0 vddio vddio pdb sky130_fd_sc_hd__inv_2
-xbuf_pd  pd_src  0 0 vddio vddio pd  sky130_fd_sc_hd__buf_2
-vrst     rst_src 0 0
-xinv_rst rst_src 0 0 vddio vddio rstb sky130_fd_sc_hd__inv_2
-xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2
+[tb::running_controls $code]
 
 * ----------------------------------------------------------------------------
 * Inputs

@@ -66,6 +66,18 @@ xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
 xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1"
 }
 
+# Trim code, PD and RST held low, with both senses of PD and RST, for
+# benches that drive blocks below thesk_core
+proc tb::running_controls {code} {
+    return "[trim_inputs $code]
+vpd      pd_src  0 0
+xinv_pd  pd_src  0 0 vddio vddio pdb sky130_fd_sc_hd__inv_2
+xbuf_pd  pd_src  0 0 vddio vddio pd  sky130_fd_sc_hd__buf_2
+vrst     rst_src 0 0
+xinv_rst rst_src 0 0 vddio vddio rstb sky130_fd_sc_hd__inv_2
+xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2"
+}
+
 # The fixture around thesk_core. Options:
 #   -code N        trim code (default 3)
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")

@@ -12,16 +12,7 @@ proc fail {message} {
 # ASCII rawfile reader
 # ----------------------------------------------------------------------------
 
-proc number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return ""
-    }
-    set value [expr {double($text)}]
-    if {abs($value) > 1e300} {
-        return ""
-    }
-    return $value
-}
+source [file join [file dirname [info script]] number.tcl]
 
 proc read_raw {path} {
     if {[catch {open $path r} chan]} {

@@ -16,21 +16,11 @@ namespace eval plots {
     variable colours        {tt #000000 ss_cold #1f5fbf ss_hot #7f3fbf ff_cold #1f9f8f ff_hot #cf3f1f}
 }
 source [file join $plots::root benches testbench.tcl]
+source [file join $plots::root tools number.tcl]
 
 # ----------------------------------------------------------------------------
 # Data files
 # ----------------------------------------------------------------------------
-
-proc plots::number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return ""
-    }
-    set value [expr {double($text)}]
-    if {abs($value) > 1e300} {
-        return ""
-    }
-    return $value
-}
 
 # Rows of numbers, exactly columns wide. Blank lines and lines starting
 # with # are passed over, and every other line must parse.

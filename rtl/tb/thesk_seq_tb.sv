@@ -188,6 +188,24 @@ module thesk_seq_tb;
   endtask
 
   // Runs the clock up to a given edge after the mark, then to its low phase
+  // PD asserted and released while the clock stands still at level, then
+  // a full count once the clock runs again
+  task automatic stopped_release(input string level);
+    running = 1'b0;
+    #1000;
+    assert_pd({"with the clock stopped ", level});
+    #2000;
+    pd = 1'b0;
+    restart_count();
+    #50000;
+    if (rst_changes != 0 || ready_changes != 0 || rst !== 1'b1 || ready !== 1'b0)
+      note($sformatf("RST %0b and READY %0b, %0d and %0d changes, 50 us after a release with no clock",
+                     rst, ready, rst_changes, ready_changes));
+    restart_count();
+    running = 1'b1;
+    expect_wakeup({"after the clock returned from ", level});
+  endtask
+
   task automatic run_to_edge(input int edge_number);
     while (edges - mark < edge_number) @(posedge clk);
     @(negedge clk);
@@ -304,36 +322,12 @@ module thesk_seq_tb;
     // during the count. PD is asserted and released with the clock stopped,
     // and the count starts on the first edge after the clock returns.
     @(negedge clk);
-    running = 1'b0;
-    #1000;
-    assert_pd("with the clock stopped low");
-    #2000;
-    pd = 1'b0;
-    restart_count();
-    #50000;
-    if (rst_changes != 0 || ready_changes != 0 || rst !== 1'b1 || ready !== 1'b0)
-      note($sformatf("RST %0b and READY %0b, %0d and %0d changes, 50 us after a release with no clock",
-                     rst, ready, rst_changes, ready_changes));
-    restart_count();
-    running = 1'b1;
-    expect_wakeup("after the clock returned from low");
+    stopped_release("low");
 
     power_down(2);
     run_to_edge(RST_EDGE + 8);
     @(posedge clk);
-    running = 1'b0;
-    #1000;
-    assert_pd("with the clock stopped high");
-    #2000;
-    pd = 1'b0;
-    restart_count();
-    #50000;
-    if (rst_changes != 0 || ready_changes != 0 || rst !== 1'b1 || ready !== 1'b0)
-      note($sformatf("RST %0b and READY %0b, %0d and %0d changes, 50 us after a release with no clock",
-                     rst, ready, rst_changes, ready_changes));
-    restart_count();
-    running = 1'b1;
-    expect_wakeup("after the clock returned from high");
+    stopped_release("high");
     report("stopped_clock",
            "PD acted at once with no clock, nothing moved for 50 us, then a full count");
 
