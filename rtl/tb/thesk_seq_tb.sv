@@ -188,6 +188,21 @@ module thesk_seq_tb;
   endtask
 
   // Runs the clock up to a given edge after the mark, then to its low phase
+  // A 100 ns PD pulse early in a low phase, so that no edge sees PD high,
+  // then a full count
+  task automatic short_pd_pulse(input string when);
+    int edges_before;
+
+    #(HALF / 5.0);
+    edges_before = edges;
+    assert_pd({"as a pulse ", when});
+    #99;
+    pd = 1'b0;
+    restart_count();
+    if (edges != edges_before) note("a CLK edge fell inside the PD pulse");
+    expect_wakeup({"after a 100 ns PD pulse ", when});
+  endtask
+
   // PD asserted and released while the clock stands still at level, then
   // a full count once the clock runs again
   task automatic stopped_release(input string level);
@@ -225,8 +240,6 @@ module thesk_seq_tb;
   // Checks
   // --------------------------------------------------------------------------
   initial begin
-    int  edges_before;
-
     $timeformat(-9, 2, " ns", 0);
 
     // Power-up from random register states
@@ -296,24 +309,10 @@ module thesk_seq_tb;
     // 100 ns in the low phase, so that no edge sees PD high
     power_down(2);
     run_to_edge(RST_EDGE + 8);
-    #(HALF / 5.0);
-    edges_before = edges;
-    assert_pd("as a pulse during the count");
-    #99;
-    pd = 1'b0;
-    restart_count();
-    if (edges != edges_before) note("a CLK edge fell inside the PD pulse");
-    expect_wakeup("after a 100 ns PD pulse during the count");
+    short_pd_pulse("during the count");
 
     run_to_edge(READY_EDGE + 4);
-    #(HALF / 5.0);
-    edges_before = edges;
-    assert_pd("as a pulse with READY high");
-    #99;
-    pd = 1'b0;
-    restart_count();
-    if (edges != edges_before) note("a CLK edge fell inside the PD pulse");
-    expect_wakeup("after a 100 ns PD pulse with READY high");
+    short_pd_pulse("with READY high");
     report("short_pd_pulse",
            "RST rose and READY fell with each 100 ns pulse, then a full count from zero");
 
