@@ -172,7 +172,7 @@ The cases below were found while the model, the sequencer's benches and flow and
      - Severity
      - Fix
      - Covered by
-   * - With the flow's gates in the supply deck, the kit's flip-flops lost or repeated counts at the default solver tolerance, and READY rose four cycles late (24.75 us after the start instead of 22.75 us), so the running current would have been taken in a wrong state
+   * - With the flow's gates in the supply deck, the kit's flip-flops lost or repeated counts at the default solver tolerance, and READY rose four cycles late (24.75 us after the start instead of 22.75 us, in ``signoff sim`` of the supply bench at tt), so the running current would have been taken in a wrong state
      - serious
      - The supply and power-down decks run at ``reltol=1e-5`` and print when RST falls and READY rises (doc/failures.rst section 2.16)
      - rows supply_current and powerdown_current

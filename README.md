@@ -135,7 +135,7 @@ The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds ab
 
 `model/thesk.va` is the filter as its state equations: Gm1 to Gm4, the node capacitances C1 and C2 and conductances, an input offset, input-referred white and flicker noise, and PD holding both nodes at VCM. `make` compiles it with OpenVAF. The `model` bench sets every parameter from transistor runs at the corner and at the trim code that the ac bench finds. Each Gm and node conductance comes from both integrators on the real bias with their common-mode loops closed, the node capacitances are measured in place in the whole filter by current injection at V1 and OUT, and the offset and the noise densities at 1 kHz and 50 kHz come from the whole filter. The bench then compares the model's cutoff, Q, passband gain and integrated noise with the transistor filter's. The locked row model_cutoff holds the cutoff error to 5 %, and own rows hold Q to 5 %, gain to 0.1 dB and noise to 10 %. The per-corner figures are in section 8 of the datasheet.
 
-The planted fault `tests/faults/damping_unit_count.patch` builds the damping cell at the integrating unit count. In a patched copy at tt, the ac bench's Q rose from 0.7319 to 1.005, failing row q, and the model's own Q from 0.7275 to 1.000, because the model bench reads gm3 from the netlist it simulates. The planted fault `tests/faults/cmfb_sense_swapped.patch` swaps the CMFB's sense and reference inputs and fails rows cmfb_phase_margin and cmfb_loop_gain.
+The planted fault `tests/faults/damping_unit_count.patch` builds the damping cell at the integrating unit count. In `signoff sim` of the ac and model benches at tt on a patched copy, the ac bench's Q rose from 0.7319 to 1.005, failing row q, and the model's own Q from 0.7275 to 1.000, because the model bench reads gm3 from the netlist it simulates. The planted fault `tests/faults/cmfb_sense_swapped.patch` swaps the CMFB's sense and reference inputs and fails rows cmfb_phase_margin and cmfb_loop_gain.
 
 ## 6 Sequencer
 
