@@ -1,11 +1,12 @@
 # ============================================================================
-# rules.mk                       Layout of the first integrator
+# rules.mk                       Layout of the drawn blocks
 # ============================================================================
 
-LAYOUT_BUILD   := $(BUILD)/layout
-LAYOUT_GDS     := $(LAYOUT_BUILD)/thesk_integ_a.gds
-LAYOUT_PICTURE := doc/thesk_integ_a_layout.png
-MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BUILD    := $(BUILD)/layout
+LAYOUT_BLOCKS   := thesk_integ_a
+LAYOUT_GDS      := $(patsubst %,$(LAYOUT_BUILD)/%.gds,$(LAYOUT_BLOCKS))
+LAYOUT_PICTURES := $(patsubst %,doc/%_layout.png,$(LAYOUT_BLOCKS))
+MAGICRC         := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-picture
 
@@ -18,21 +19,22 @@ layout: $(LAYOUT_GDS)
 # ----------------------------------------------------------------------------
 # Magic keeps running after a Tcl error in a batch script, so the GDS is
 # removed first and its presence is the test of success.
-$(LAYOUT_GDS): layout/thesk_integ_a.tcl layout/rules.mk spice/thesk_integ_a.spice \
-               $(NETLISTS)
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/common.tcl layout/rules.mk $(NETLISTS)
 	@mkdir -p $(LAYOUT_BUILD)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/thesk_integ_a.tcl \
-	  < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || true
-	@if grep -q '^Error' $(LAYOUT_BUILD)/magic.log || test ! -s $@; then \
-	  grep -B2 -A2 '^Error' $(LAYOUT_BUILD)/magic.log; \
-	  echo "Magic wrote no layout; see $(LAYOUT_BUILD)/magic.log"; \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > $(LAYOUT_BUILD)/$*.log 2>&1 || true
+	@if grep -q '^Error' $(LAYOUT_BUILD)/$*.log || test ! -s $@; then \
+	  grep -B2 -A2 '^Error' $(LAYOUT_BUILD)/$*.log; \
+	  echo "Magic wrote no layout; see $(LAYOUT_BUILD)/$*.log"; \
 	  rm -f $@; exit 1; fi
 
-# ----------------------------------------------------------------------------
-# Picture for the documents
-# ----------------------------------------------------------------------------
-layout-picture: $(LAYOUT_PICTURE)
+$(LAYOUT_BUILD)/thesk_integ_a.gds: spice/thesk_integ_a.spice
 
-$(LAYOUT_PICTURE): $(LAYOUT_GDS) layout/snapshot.py
+# ----------------------------------------------------------------------------
+# Pictures for the documents
+# ----------------------------------------------------------------------------
+layout-picture: $(LAYOUT_PICTURES)
+
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/snapshot.py
 	GDS=$< PNG=$@ SIZE=1000 klayout -zz -r layout/snapshot.py
