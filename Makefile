@@ -60,6 +60,37 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	  $(BUILD)/netlist/raw/$*.spice > $@
 
 # ----------------------------------------------------------------------------
+# Redrawn schematics against an older revision
+# ----------------------------------------------------------------------------
+# BEFORE names the revision (BEFORE=8b81316). The old drawing is written under
+# its own file name, because xschem names the subcircuit after the file.
+# Internal nets that a drawing renamed are listed in tests/cases/redraw.
+REDRAWN := thesk_capbank thesk_reset thesk_cmfb thesk_gm thesk_gm_q
+COMPARE := $(BUILD)/compare
+XSCHEM  := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
+
+.PHONY: schematic-compare
+schematic-compare:
+	@test -n "$(BEFORE)" || { echo "set BEFORE to a revision"; exit 1; }
+	@rm -rf $(COMPARE)
+	@mkdir -p $(COMPARE)/old $(COMPARE)/before $(COMPARE)/after $(HOME)/.xschem
+	@status=0; \
+	for cell in $(REDRAWN); do \
+	  git show $(BEFORE):cells/$$cell.sch > $(COMPARE)/old/$$cell.sch || exit 1; \
+	  $(XSCHEM) -o $(COMPARE)/before $(COMPARE)/old/$$cell.sch \
+	    > $(COMPARE)/before/$$cell.log 2>&1; \
+	  $(XSCHEM) -o $(COMPARE)/after cells/$$cell.sch > $(COMPARE)/after/$$cell.log 2>&1; \
+	  for side in before after; do \
+	    grep -qs "^\*\*\.subckt $$cell " $(COMPARE)/$$side/$$cell.spice || \
+	      { echo "xschem wrote no subcircuit for $$cell ($$side)"; exit 1; }; \
+	  done; \
+	  echo "---- $$cell"; \
+	  tclsh tools/netcompare.tcl -map tests/cases/redraw/$$cell.map \
+	    $(COMPARE)/before/$$cell.spice $(COMPARE)/after/$$cell.spice || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Crossings and mismatch, outside CI
 # ----------------------------------------------------------------------------
 # The run misses rows whose benches are not part of it, so its verdict is
