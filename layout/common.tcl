@@ -378,6 +378,121 @@ proc place_bars {names devices x y} {
     return [list $x0 $y0 $x1 $y1 $terminals]
 }
 
+# Bars of up to two series chains that alternate in one array, "-" being a
+# dummy bar, each chain listed in its series order. A chain is joined along
+# the heads on metal 2 in a lane of its own, and only its two ends leave the
+# array, the first upwards and the last downwards, in a second lane. A dummy
+# has both heads on the body net and its stubs cross no other head, so it
+# must be the first or the last bar.
+
+# lanes from the middle of a head: joints of the first and second chain,
+# then the ends of each
+set lane_offsets {-0.23 0.23 -0.69 0.69}
+
+# Chains of the array as lists of bar indices, in array order
+proc array_chains {names devices} {
+    set chains {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set name [lindex $names $i]
+        if {$name eq "-"} continue
+        lassign [dict get $devices $name nets] a b
+        set found -1
+        for {set c 0} {$c < [llength $chains]} {incr c} {
+            set last [lindex $names [lindex $chains $c end]]
+            set last_nets [lrange [dict get $devices $last nets] 0 1]
+            if {$a in $last_nets || $b in $last_nets} {
+                set found $c
+                break
+            }
+        }
+        if {$found < 0} {
+            lappend chains [list $i]
+        } else {
+            lset chains $found end+1 $i
+        }
+    }
+    if {[llength $chains] > 2} {
+        error "array:[join $names ,] holds more than two chains"
+    }
+    return $chains
+}
+
+# Terminals {net bar side offset direction} and jumpers {bar bar side offset}
+# of an array; side 0 is the right head and side 1 the left one.
+proc array_plan {names devices} {
+    set count [llength $names]
+    set terminals {}
+    set jumpers {}
+    set body ""
+    set chain_index 0
+    foreach chain [array_chains $names $devices] {
+        set joint [lindex $::lane_offsets $chain_index]
+        set lane [lindex $::lane_offsets [expr {$chain_index + 2}]]
+        incr chain_index
+        set length [llength $chain]
+        set first [lrange [dict get $devices [lindex $names [lindex $chain 0]] nets] 0 1]
+        set body [lindex [dict get $devices [lindex $names [lindex $chain 0]] nets] 2]
+        if {$length == 1} {
+            lappend terminals [list [lindex $first 0] [lindex $chain 0] 1 $lane up] \
+                [list [lindex $first 1] [lindex $chain 0] 0 $lane down]
+            continue
+        }
+        for {set k 0} {$k < $length - 1} {incr k} {
+            lappend jumpers [list [lindex $chain $k] [lindex $chain $k+1] [expr {$k % 2}] $joint]
+        }
+        set second [lrange [dict get $devices [lindex $names [lindex $chain 1]] nets] 0 1]
+        set start [expr {[lindex $first 0] in $second ? [lindex $first 1] : [lindex $first 0]}]
+        set last [lrange [dict get $devices [lindex $names [lindex $chain end]] nets] 0 1]
+        set before [lrange [dict get $devices [lindex $names [lindex $chain end-1]] nets] 0 1]
+        set finish [expr {[lindex $last 0] in $before ? [lindex $last 1] : [lindex $last 0]}]
+        lappend terminals [list $start [lindex $chain 0] 1 $lane up] \
+            [list $finish [lindex $chain end] [expr {1 - ($length - 2) % 2}] $lane down]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $names $i] ne "-"} continue
+        if {$i != 0 && $i != $count - 1} {
+            error "array:[join $names ,] has a dummy bar inside"
+        }
+        set direction [expr {$i == 0 ? "up" : "down"}]
+        foreach side {0 1} {
+            lappend terminals [list $body $i $side [lindex $::lane_offsets 0] $direction]
+        }
+    }
+    return [list $terminals $jumpers]
+}
+
+proc place_array {names devices x y} {
+    set count [llength $names]
+    set like [lindex [lsearch -inline -not -all $names -] 0]
+    set bar_names [lmap name $names {expr {$name eq "-" ? $like : $name}}]
+    lassign [bar_cell $bar_names $devices $x $y] x0 y0 x1 y1 cy head(0) head(1)
+    lassign [array_plan $names $devices] plan jumpers
+    set terminals {}
+    foreach terminal $plan {
+        lassign $terminal net i side offset direction
+        set by [expr {$cy + (($count - 1) / 2.0 - $i) * $::res_pitch}]
+        lappend terminals [list $net [expr {$head($side) + $offset}] $by m1 $direction]
+    }
+    set half [expr {$::stub_width / 2.0}]
+    foreach jumper $jumpers {
+        lassign $jumper i j side offset
+        set jx [expr {$head($side) + $offset}]
+        set ys {}
+        foreach bar [list $i $j] {
+            set by [expr {$cy + (($count - 1) / 2.0 - $bar) * $::res_pitch}]
+            lappend ys $by
+            square via1 $jx $by $::via_size(via1)
+            foreach metal {metal1 metal2} {
+                rect $metal [expr {$jx - 0.16}] [expr {$by - 0.13}] \
+                    [expr {$jx + 0.16}] [expr {$by + 0.13}]
+            }
+        }
+        rect metal2 [expr {$jx - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] \
+            [expr {$jx + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}]
+    }
+    return [list $x0 $y0 $x1 $y1 $terminals]
+}
+
 # MIM unit turned a quarter, so that its bottom-plate contact strip lies along
 # its lower edge and the top plates of a row can be joined straight across.
 # The tab that reaches the bottom plate stays clear of the tracks below, which
@@ -423,6 +538,8 @@ proc expand_row {row devices} {
             lappend elements [list res [split [string range $item 4 end] ,]]
         } elseif {[string match bars:* $item]} {
             lappend elements [list bars [split [string range $item 5 end] ,]]
+        } elseif {[string match array:* $item]} {
+            lappend elements [list array [split [string range $item 6 end] ,]]
         } elseif {[family [dict get $devices $item model]] eq "cap"} {
             lappend elements [list cap $item]
         } else {
@@ -457,7 +574,7 @@ proc element_gap {left right kind} {
 
 proc row_family {row devices} {
     foreach item $row {
-        if {$item eq "tap" || [regexp {^(res|bars):} $item]} continue
+        if {$item eq "tap" || [regexp {^(res|bars|array):} $item]} continue
         if {[string match dummy:* $item]} {set item [string range $item 6 end]}
         return [family [dict get $devices $item model]]
     }
@@ -470,8 +587,8 @@ proc complete_rows {rows devices} {
     set named {}
     foreach row $rows {
         foreach item $row {
-            if {[regexp {^(res|bars):(.*)$} $item -> - names]} {
-                lappend named {*}[split $names ,]
+            if {[regexp {^(res|bars|array):(.*)$} $item -> - names]} {
+                lappend named {*}[lsearch -all -inline -not [split $names ,] -]
             } elseif {![string match dummy:* $item] && $item ne "tap"} {
                 lappend named $item
             }
@@ -523,6 +640,11 @@ proc row_nets {elements devices side kind} {
                     if {[lindex $head 4] eq $side} {lappend nets [lindex $head 0]}
                 }
             }
+            array {
+                foreach terminal [lindex [array_plan [lindex $element 1] $devices] 0] {
+                    if {[lindex $terminal 4] eq $side} {lappend nets [lindex $terminal 0]}
+                }
+            }
             cap {
                 if {$side eq "down"} {
                     lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
@@ -551,6 +673,7 @@ proc place_element {element devices kind x y} {
         }
         res {return [place_res [lindex $element 1] $devices $x $y]}
         bars {return [place_bars [lindex $element 1] $devices $x $y]}
+        array {return [place_array [lindex $element 1] $devices $x $y]}
         cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
     }
 }
@@ -564,7 +687,7 @@ proc build_block {cell rows devices ports port_side} {
     set ::shares [dict create]
     foreach row $rows {
         foreach item $row {
-            if {$item ne "tap" && ![regexp {^(dummy|res|bars):} $item]} {
+            if {$item ne "tap" && ![regexp {^(dummy|res|bars|array):} $item]} {
                 dict incr ::shares $item
             }
         }
@@ -902,8 +1025,6 @@ proc placed_spines {spines transform map} {
     return $result
 }
 
-load thesk_integ_a
-
 # ----------------------------------------------------------------------------
 # Port tracks
 # ----------------------------------------------------------------------------
@@ -971,6 +1092,32 @@ proc draw_port_tracks {rows spines left right} {
             rect $layer [expr {$sx - $hw}] [expr {$y1 - 0.5}] [expr {$sx + $hw}] [expr {$ty + 0.3}]
         }
         square $via $sx $ty $::via_size($via)
+    }
+}
+
+# Joins the metal 2 spines of a net that runs between blocks of a level but
+# is no port of it, on a metal 3 track that spans those spines only and has
+# no label. ROWS is a list of {net y}.
+proc draw_link_tracks {rows spines} {
+    set half [expr {$::port_width / 2.0}]
+    foreach row $rows {
+        lassign $row net ty
+        set xs {}
+        foreach spine $spines {
+            lassign $spine spine_net sx layer y0 y1
+            if {$spine_net ne $net} continue
+            if {$layer ne "metal2"} {error "link $net reaches a spine on $layer"}
+            if {$ty < $y0} {
+                rect metal2 [expr {$sx - 0.2}] [expr {$ty - 0.3}] [expr {$sx + 0.2}] [expr {$y0 + 0.5}]
+            } else {
+                rect metal2 [expr {$sx - 0.2}] [expr {$y1 - 0.5}] [expr {$sx + 0.2}] [expr {$ty + 0.3}]
+            }
+            square via2 $sx $ty $::via_size(via2)
+            lappend xs $sx
+        }
+        if {[llength $xs] < 2} {error "link $net joins [llength $xs] spines"}
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
     }
 }
 

@@ -3,7 +3,7 @@
 # ============================================================================
 
 LAYOUT_BUILD    := $(BUILD)/layout
-LAYOUT_BLOCKS   := thesk_integ_a
+LAYOUT_BLOCKS   := thesk_integ_a thesk_integ_b
 LAYOUT_GDS      := $(patsubst %,$(LAYOUT_BUILD)/%.gds,$(LAYOUT_BLOCKS))
 LAYOUT_PICTURES := $(patsubst %,doc/%_layout.png,$(LAYOUT_BLOCKS))
 MAGICRC         := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -30,6 +30,7 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/common.tcl layout/rules.mk $(NETLISTS
 	  rm -f $@; exit 1; fi
 
 $(LAYOUT_BUILD)/thesk_integ_a.gds: spice/thesk_integ_a.spice
+$(LAYOUT_BUILD)/thesk_integ_b.gds: spice/thesk_integ_b.spice
 
 # ----------------------------------------------------------------------------
 # Pictures for the documents
