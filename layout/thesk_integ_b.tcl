@@ -29,8 +29,6 @@ set gm_rows {
     {tap bars:XRLP1,XRLN1,XRLN2,XRLP2 tap}
 }
 
-# gm4's seven degeneration bars and gm3's five alternate in one array, so
-# that a gradient moves both chains alike and Gm3/Gm4 holds
 set center_rows {
     {tap dummy:c.XMTPA c.XMTPA c.XMTNA c.XMB1 dummy:c.XMTPA tap}
     {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
@@ -41,9 +39,17 @@ set center_rows {
     {tap c.XMPD r.XMN1 tap}
     {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
     {tap r.XCDEC1 r.XCDEC2 tap}
-    {tap array:-,g4.XRS1,g3.XRS1,g4.XRS2,g3.XRS2,g4.XRS3,g3.XRS3,g4.XRS4,g4.XRS5,g3.XRS4,g4.XRS6,g4.XRS7,g3.XRS5,-
-     tap}
 }
+
+# gm4's seven degeneration bars and gm3's five alternate in one array, so
+# that a gradient moves both chains alike and Gm3/Gm4 holds. Both counts are
+# odd, so no order is symmetric; in this one the two centroids lie 0.17 of a
+# bar pitch apart.
+set degeneration {
+    - g4.XRS1 g3.XRS1 g4.XRS2 g3.XRS2 g4.XRS3 g3.XRS3
+    g4.XRS4 g4.XRS5 g3.XRS4 g4.XRS6 g4.XRS7 g3.XRS5 -
+}
+lappend center_rows [list tap array:[join $degeneration ,] tap]
 
 # bank switches, one a bit, mirrored between the P and N banks
 set bank_bits {XMN1 XMN2 XMN3}
