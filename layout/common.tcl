@@ -103,7 +103,6 @@ proc cell_ports {cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
-# Instances of the integrator as {name cell nets}.
 # Instances of a hand-written level as {name cell nets}; its ports go into
 # ::top_ports.
 proc read_top {level} {
