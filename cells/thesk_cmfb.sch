@@ -7,155 +7,177 @@ E {}
 T {==========================================================
 thesk_cmfb.sch            Differential-difference CMFB amplifier
 ==========================================================} -300 -760 0 0 0.3 0.3 {}
-T {Ports} -300 -620 0 0 0.3 0.3 {}
-C {iopin.sym} -260 -560 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -260 -530 0 0 {name=p2 lab=vss}
-C {ipin.sym} -240 -500 0 0 {name=p3 lab=outp}
-C {ipin.sym} -240 -470 0 0 {name=p4 lab=outn}
-C {ipin.sym} -240 -440 0 0 {name=p5 lab=vcm}
-C {opin.sym} -220 -410 0 0 {name=p6 lab=cmo}
-C {iopin.sym} -260 -380 0 0 {name=p7 lab=ib}
-C {ipin.sym} -240 -350 0 0 {name=p8 lab=pd}
-C {ipin.sym} -240 -320 0 0 {name=p9 lab=pdb}
-T {Bias reference} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -540 0 0 {name=MB1 L=4 W=16 nf=2 mult=1
+
+T {Ports} -250 -110 0 0 0.3 0.3 {}
+T {Bias reference} -60 -500 0 0 0.3 0.3 {}
+T {diode stack, 2.5 uA from the bias} -130 -165 0 0 0.2 0.2 {}
+T {clamp} 200 -290 0 0 0.2 0.2 {}
+T {Tails} 380 -500 0 0 0.3 0.3 {}
+T {5 uA, low saturation voltage for ss_cold} 540 -270 0 0 0.2 0.2 {}
+T {matches MTPA, MTPB} 1120 -270 0 0 0.2 0.2 {}
+T {Sense pairs, outputs against vcm} -90 -125 0 0 0.3 0.3 {}
+T {moderate inversion, gm sized for loop B at ss, 1.62 V, low resistors} -90 -85 0 0 0.2 0.2 {}
+T {matches MSP, MRP} 1200 -50 0 0 0.2 0.2 {}
+T {Diode loads} 160 200 0 0 0.3 0.3 {}
+T {matches the output diode} 160 240 0 0 0.2 0.2 {}
+T {5 uA, replica of two cmc fingers and their resistor} 560 200 0 0 0.2 0.2 {}
+T {L 6, not the fingers' 8: with L 8 these diodes and their resistors stall the supply-ramp transient at ss_hot} 510 240 0 0 0.2 0.2 {}
+T {clamp} 1340 310 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -420 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -200 520 0 1 {name=p2 lab=vss}
+C {ipin.sym} -200 -40 0 0 {name=p3 lab=outp}
+C {ipin.sym} -200 0 0 0 {name=p4 lab=outn}
+C {ipin.sym} -200 40 0 0 {name=p5 lab=vcm}
+C {opin.sym} 1460 140 0 0 {name=p6 lab=cmo}
+C {iopin.sym} -200 -180 0 1 {name=p7 lab=ib}
+C {ipin.sym} -200 100 0 0 {name=p8 lab=pd}
+C {ipin.sym} -200 140 0 0 {name=p9 lab=pdb}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MB1 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 -540 0 0 {name=l1 lab=ib}
-C {lab_pin.sym} 80 -510 0 1 {name=l2 lab=ib_mid}
-C {lab_pin.sym} 80 -570 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 80 -540 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -440 0 0 {name=MB2 L=4 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MB2 L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 -440 0 0 {name=l5 lab=ib}
-C {lab_pin.sym} 80 -410 0 1 {name=l6 lab=ib}
-C {lab_pin.sym} 80 -470 0 1 {name=l7 lab=ib_mid}
-C {lab_pin.sym} 80 -440 0 1 {name=l8 lab=vdd}
-T {diode stack, 2.5 uA from the bias} 100 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -300 0 0 {name=MPU L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 160 -340 0 0 {name=MPU L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 40 -300 0 0 {name=l9 lab=pdb}
-C {lab_pin.sym} 80 -270 0 1 {name=l10 lab=ib}
-C {lab_pin.sym} 80 -330 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 80 -300 0 1 {name=l12 lab=vdd}
-T {clamp} 100 -260 0 0 0.2 0.2 {}
-T {Tails} 400 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MTPA L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -340 0 0 {name=MTPA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 -540 0 0 {name=l13 lab=ib}
-C {lab_pin.sym} 480 -510 0 1 {name=l14 lab=tail_p_mid}
-C {lab_pin.sym} 480 -570 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 480 -540 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MTPB L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MTPB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 -440 0 0 {name=l17 lab=ib}
-C {lab_pin.sym} 480 -410 0 1 {name=l18 lab=tail_p}
-C {lab_pin.sym} 480 -470 0 1 {name=l19 lab=tail_p_mid}
-C {lab_pin.sym} 480 -440 0 1 {name=l20 lab=vdd}
-T {5 uA, low saturation voltage for ss_cold} 500 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -540 0 0 {name=MTNA L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -340 0 0 {name=MTNA L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -540 0 0 {name=l21 lab=ib}
-C {lab_pin.sym} 880 -510 0 1 {name=l22 lab=tail_n_mid}
-C {lab_pin.sym} 880 -570 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 880 -540 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=MTNB L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MTNB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -440 0 0 {name=l25 lab=ib}
-C {lab_pin.sym} 880 -410 0 1 {name=l26 lab=tail_n}
-C {lab_pin.sym} 880 -470 0 1 {name=l27 lab=tail_n_mid}
-C {lab_pin.sym} 880 -440 0 1 {name=l28 lab=vdd}
-T {matches MTPA, MTPB} 900 -400 0 0 0.2 0.2 {}
-T {Sense pairs, outputs against vcm} 400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -240 0 0 {name=MSP L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -50 0 0 {name=MSP L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 -240 0 0 {name=l29 lab=outp}
-C {lab_pin.sym} 480 -210 0 1 {name=l30 lab=sense}
-C {lab_pin.sym} 480 -270 0 1 {name=l31 lab=tail_p}
-C {lab_pin.sym} 480 -240 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MRP L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -50 0 0 {name=MRP L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 -240 0 0 {name=l33 lab=vcm}
-C {lab_pin.sym} 680 -210 0 1 {name=l34 lab=cmo}
-C {lab_pin.sym} 680 -270 0 1 {name=l35 lab=tail_p}
-C {lab_pin.sym} 680 -240 0 1 {name=l36 lab=vdd}
-T {moderate inversion, gm sized for loop B at ss, 1.62 V, low resistors} 500 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MSN L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -50 0 0 {name=MSN L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 840 -240 0 0 {name=l37 lab=outn}
-C {lab_pin.sym} 880 -210 0 1 {name=l38 lab=sense}
-C {lab_pin.sym} 880 -270 0 1 {name=l39 lab=tail_n}
-C {lab_pin.sym} 880 -240 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=MRN L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -50 0 0 {name=MRN L=3 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 -240 0 0 {name=l41 lab=vcm}
-C {lab_pin.sym} 1080 -210 0 1 {name=l42 lab=cmo}
-C {lab_pin.sym} 1080 -270 0 1 {name=l43 lab=tail_n}
-C {lab_pin.sym} 1080 -240 0 1 {name=l44 lab=vdd}
-T {matches MSP, MRP} 900 -200 0 0 0.2 0.2 {}
-T {Diode loads} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MDSA L=6 W=48 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MDSA L=6 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l45 lab=sense}
-C {lab_pin.sym} 480 -30 0 1 {name=l46 lab=sense}
-C {lab_pin.sym} 480 30 0 1 {name=l47 lab=sense_mid}
-C {lab_pin.sym} 480 0 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 460 140 0 0 {name=RDS1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 460 110 0 1 {name=l49 lab=sense_mid}
-C {lab_pin.sym} 460 170 0 1 {name=l50 lab=ds1}
-C {lab_pin.sym} 440 140 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 140 0 0 {name=RDS2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 560 110 0 1 {name=l52 lab=ds1}
-C {lab_pin.sym} 560 170 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 540 140 0 0 {name=l54 lab=vss}
-T {matches the output diode} 500 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MDOA L=6 W=48 nf=6 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 320 0 0 {name=RDS1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 420 0 0 {name=RDS2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 220 0 0 {name=MDOA L=6 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 0 0 0 {name=l55 lab=cmo}
-C {lab_pin.sym} 880 -30 0 1 {name=l56 lab=cmo}
-C {lab_pin.sym} 880 30 0 1 {name=l57 lab=cmo_mid}
-C {lab_pin.sym} 880 0 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 860 140 0 0 {name=RDO1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 860 110 0 1 {name=l59 lab=cmo_mid}
-C {lab_pin.sym} 860 170 0 1 {name=l60 lab=do1}
-C {lab_pin.sym} 840 140 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 140 0 0 {name=RDO2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 960 110 0 1 {name=l66 lab=do1}
-C {lab_pin.sym} 960 170 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 940 140 0 0 {name=l68 lab=vss}
-T {5 uA, replica of two cmc fingers and their resistor} 900 190 0 0 0.2 0.2 {}
-T {L 6, not the fingers' 8: with L 8 these diodes and their resistors stall the supply-ramp transient at ss_hot} 900 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 1080 320 0 0 {name=RDO1 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1080 420 0 0 {name=RDO2 L=66.73 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 100 0 0 {name=l61 lab=pd}
-C {lab_pin.sym} 1080 70 0 1 {name=l62 lab=cmo}
-C {lab_pin.sym} 1080 130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1080 100 0 1 {name=l64 lab=vss}
-T {clamp} 1100 140 0 0 0.2 0.2 {}
+
+C {lab_wire.sym} 20 -290 0 1 {name=l1 lab=ib_mid}
+C {lab_pin.sym} 20 -340 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -240 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 140 -340 0 0 {name=l4 lab=pdb}
+C {lab_pin.sym} 180 -340 0 1 {name=l5 lab=vdd}
+C {lab_wire.sym} 420 -290 0 1 {name=l6 lab=tail_p_mid}
+C {lab_pin.sym} 420 -340 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 420 -240 0 1 {name=l8 lab=vdd}
+C {lab_wire.sym} 460 -120 0 0 {name=l9 lab=tail_p}
+C {lab_wire.sym} 1020 -290 0 1 {name=l10 lab=tail_n_mid}
+C {lab_pin.sym} 1020 -340 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1020 -240 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 960 -240 0 0 {name=l13 lab=ib}
+C {lab_wire.sym} 1060 -120 0 0 {name=l14 lab=tail_n}
+C {lab_pin.sym} 300 -50 0 0 {name=l15 lab=outp}
+C {lab_pin.sym} 340 -50 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 500 -50 0 0 {name=l17 lab=vcm}
+C {lab_pin.sym} 540 -50 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 900 -50 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} 940 -50 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 1100 -50 0 0 {name=l21 lab=vcm}
+C {lab_pin.sym} 1140 -50 0 1 {name=l22 lab=vdd}
+C {lab_wire.sym} 700 60 0 0 {name=l23 lab=sense}
+C {lab_pin.sym} 420 220 0 1 {name=l24 lab=vss}
+C {lab_wire.sym} 420 270 0 1 {name=l25 lab=sense_mid}
+C {lab_wire.sym} 420 370 0 1 {name=l26 lab=ds1}
+C {lab_pin.sym} 1080 220 0 1 {name=l27 lab=vss}
+C {lab_wire.sym} 1080 270 0 1 {name=l28 lab=cmo_mid}
+C {lab_wire.sym} 1080 370 0 1 {name=l29 lab=do1}
+C {lab_pin.sym} 1280 260 0 0 {name=l30 lab=pd}
+C {lab_pin.sym} 1320 260 0 1 {name=l31 lab=vss}
+
+N -200 -420 1020 -420 {lab=vdd}
+N -200 520 1320 520 {lab=vss}
+N 20 -370 20 -420 {lab=vdd}
+N 20 -310 20 -270 {lab=ib_mid}
+N 20 -210 20 -180 {lab=ib}
+N -40 -340 -40 -180 {lab=ib}
+N -40 -340 -20 -340 {lab=ib}
+N -40 -240 -20 -240 {lab=ib}
+N -200 -180 360 -180 {lab=ib}
+N 180 -370 180 -420 {lab=vdd}
+N 180 -310 180 -180 {lab=ib}
+N 420 -370 420 -420 {lab=vdd}
+N 420 -310 420 -270 {lab=tail_p_mid}
+N 360 -340 360 -180 {lab=ib}
+N 360 -340 380 -340 {lab=ib}
+N 360 -240 380 -240 {lab=ib}
+N 420 -210 420 -120 {lab=tail_p}
+N 340 -120 540 -120 {lab=tail_p}
+N 1020 -370 1020 -420 {lab=vdd}
+N 1020 -310 1020 -270 {lab=tail_n_mid}
+N 960 -340 960 -240 {lab=ib}
+N 960 -340 980 -340 {lab=ib}
+N 960 -240 980 -240 {lab=ib}
+N 1020 -210 1020 -120 {lab=tail_n}
+N 940 -120 1140 -120 {lab=tail_n}
+N 340 -80 340 -120 {lab=tail_p}
+N 340 -20 340 60 {lab=sense}
+N 540 -80 540 -120 {lab=tail_p}
+N 540 -20 540 140 {lab=cmo}
+N 940 -80 940 -120 {lab=tail_n}
+N 940 -20 940 60 {lab=sense}
+N 1140 -80 1140 -120 {lab=tail_n}
+N 1140 -20 1140 140 {lab=cmo}
+N 340 60 940 60 {lab=sense}
+N 540 140 1460 140 {lab=cmo}
+N 420 190 420 60 {lab=sense}
+N 380 220 380 170 {lab=sense}
+N 380 170 420 170 {lab=sense}
+N 420 250 420 290 {lab=sense_mid}
+N 420 350 420 390 {lab=ds1}
+N 420 450 420 520 {lab=vss}
+N 400 320 380 320 {lab=vss}
+N 380 320 380 520 {lab=vss}
+N 400 420 380 420 {lab=vss}
+N 1080 190 1080 140 {lab=cmo}
+N 1040 220 1040 170 {lab=cmo}
+N 1040 170 1080 170 {lab=cmo}
+N 1080 250 1080 290 {lab=cmo_mid}
+N 1080 350 1080 390 {lab=do1}
+N 1080 450 1080 520 {lab=vss}
+N 1060 320 1040 320 {lab=vss}
+N 1040 320 1040 520 {lab=vss}
+N 1060 420 1040 420 {lab=vss}
+N 1320 230 1320 140 {lab=cmo}
+N 1320 290 1320 520 {lab=vss}
