@@ -91,6 +91,28 @@ schematic-compare:
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Picture of the transconductor for the datasheet
+# ----------------------------------------------------------------------------
+# xschem's batch plot fits its view to the devices and wires, so free texts
+# outside them are left out. A 16-colour palette keeps the PNG small.
+SCHEMATIC_PICTURE := doc/thesk_gm_schematic.png
+PICTURE_BUILD     := $(BUILD)/picture
+
+.PHONY: schematic-picture
+schematic-picture: $(SCHEMATIC_PICTURE)
+
+$(SCHEMATIC_PICTURE): cells/thesk_gm.sch
+	@mkdir -p $(PICTURE_BUILD) $(HOME)/.xschem
+	rm -f $(PICTURE_BUILD)/thesk_gm.svg
+	xschem --rcfile $(XSCHEMRC) -x -q --tcl 'set dark_colorscheme 0' --svg \
+	  --plotfile $(PICTURE_BUILD)/thesk_gm.svg $< > $(PICTURE_BUILD)/xschem.log 2>&1 || true
+	@test -s $(PICTURE_BUILD)/thesk_gm.svg || \
+	  { echo "xschem wrote no picture"; cat $(PICTURE_BUILD)/xschem.log; exit 1; }
+	rsvg-convert -b white -w 2600 -o $(PICTURE_BUILD)/thesk_gm.png $(PICTURE_BUILD)/thesk_gm.svg
+	convert $(PICTURE_BUILD)/thesk_gm.png -trim +repage -bordercolor white -border 16 \
+	  -colors 16 -strip -define png:compression-level=9 PNG8:$@
+
+# ----------------------------------------------------------------------------
 # Crossings and mismatch, outside CI
 # ----------------------------------------------------------------------------
 # The run misses rows whose benches are not part of it, so its verdict is
