@@ -378,11 +378,104 @@ proc place_bars {names devices x y} {
     return [list $x0 $y0 $x1 $y1 $terminals]
 }
 
+# Chains interleaved bar by bar in one array, each spread evenly along it,
+# with a dummy bar on the bars' body net at each end. Returns the array as
+# {chain bar} pairs from the top, with {-1 -1} for a dummy.
+proc chain_order {chains} {
+    set keyed {}
+    set index 0
+    foreach chain $chains {
+        set count [llength $chain]
+        for {set bar 0} {$bar < $count} {incr bar} {
+            lappend keyed [list [expr {($bar + 0.5) / $count}] $index $bar]
+        }
+        incr index
+    }
+    set order [list {-1 -1}]
+    foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend order [lrange $item 1 2]
+    }
+    lappend order {-1 -1}
+    return $order
+}
+
+# Joints and free heads of interleaved chains. A chain's joints alternate
+# sides as in a meander and run on metal 2 in a column of their own along
+# the heads, so that they pass over the bars of the other chains; its free
+# ends leave up and down in the same column, and the dummies in the last
+# one. Joints are {net position position side column}, ends are
+# {net position side column direction}.
+proc chain_plan {chains devices} {
+    set chain_count [llength $chains]
+    if {$chain_count > 3} {error "chains:[join $chains /] has more than three chains"}
+    set order [chain_order $chains]
+    set position [dict create]
+    set index 0
+    foreach item $order {
+        dict set position $item $index
+        incr index
+    }
+    set joints {}
+    set ends {}
+    set chain 0
+    foreach names $chains {
+        set count [llength $names]
+        set sides [res_chain $names $devices]
+        for {set bar 0} {$bar < $count - 1} {incr bar} {
+            set side [expr {$bar % 2}]
+            lappend joints [list [lindex $sides $bar $side] \
+                [dict get $position [list $chain $bar]] \
+                [dict get $position [list $chain [expr {$bar + 1}]]] $side $chain]
+        }
+        set last_side [expr {$count == 1 ? 0 : 1 - ($count - 2) % 2}]
+        lappend ends [list [lindex $sides 0 1] [dict get $position [list $chain 0]] \
+            1 $chain up]
+        lappend ends [list [lindex $sides end $last_side] \
+            [dict get $position [list $chain [expr {$count - 1}]]] $last_side $chain down]
+        incr chain
+    }
+    set rail [lindex [dict get $devices [lindex $chains 0 0] nets] 2]
+    foreach side {0 1} {
+        lappend ends [list $rail 0 $side $chain_count up]
+        lappend ends [list $rail [expr {[llength $order] - 1}] $side $chain_count down]
+    }
+    return [list [llength $order] $joints $ends]
+}
+
+proc place_chains {chains devices x y} {
+    lassign [chain_plan $chains $devices] count joints ends
+    set names [lrepeat $count [lindex $chains 0 0]]
+    lassign [bar_cell $names $devices $x $y] x0 y0 x1 y1 cy head(0) head(1)
+    set middle [expr {[llength $chains] / 2.0}]
+    foreach joint $joints {
+        lassign $joint net first second side column
+        set jx [expr {$head($side) + ($column - $middle) * $::head_pitch}]
+        set ya [expr {$cy + (($count - 1) / 2.0 - $first) * $::res_pitch}]
+        set yb [expr {$cy + (($count - 1) / 2.0 - $second) * $::res_pitch}]
+        foreach jy [list $ya $yb] {
+            square via1 $jx $jy $::via_size(via1)
+            rect metal2 [expr {$jx - 0.16}] [expr {$jy - 0.19}] \
+                [expr {$jx + 0.16}] [expr {$jy + 0.19}]
+        }
+        rect metal2 [expr {$jx - $::stub_width / 2.0}] [expr {min($ya, $yb)}] \
+            [expr {$jx + $::stub_width / 2.0}] [expr {max($ya, $yb)}]
+    }
+    set terminals {}
+    foreach end $ends {
+        lassign $end net bar side column direction
+        lappend terminals [list $net \
+            [expr {$head($side) + ($column - $middle) * $::head_pitch}] \
+            [expr {$cy + (($count - 1) / 2.0 - $bar) * $::res_pitch}] m1 $direction]
+    }
+    return [list $x0 $y0 $x1 $y1 $terminals]
+}
+
 # MIM unit turned a quarter, so that its bottom-plate contact strip lies along
 # its lower edge and the top plates of a row can be joined straight across.
 # The tab that reaches the bottom plate stays clear of the tracks below, which
-# must keep 1.2 um from the plate and 1.34 um from the MIM layer.
-proc place_cap {device x y} {
+# must keep 1.2 um from the plate and 1.34 um from the MIM layer. A lone unit
+# (JOINED 0) takes its top plate up to a track on metal 4 instead.
+proc place_cap {device x y {joined 1}} {
     set name [new_name]
     set base [expr {$y + 3.0}]
     box ${x}um ${base}um ${x}um ${base}um
@@ -396,9 +489,13 @@ proc place_cap {device x y} {
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
     rect metal3 [expr {$cx - 0.3}] [expr {$y + 1.4}] [expr {$cx + 0.3}] [expr {$y0 + 0.1}]
-    lappend ::plates [list $top $cx [expr {$cy + $::cap_offset}] $x0 $x1]
-    return [list $x0 $y $x1 [expr {$y1 + 1.4}] \
-        [list [list $bottom $cx [expr {$y + 1.7}] m3 down]]]
+    set terminals [list [list $bottom $cx [expr {$y + 1.7}] m3 down]]
+    if {$joined} {
+        lappend ::plates [list $top $cx [expr {$cy + $::cap_offset}] $x0 $x1]
+    } else {
+        lappend terminals [list $top $cx [expr {$cy + $::cap_offset}] m4 up]
+    }
+    return [list $x0 $y $x1 [expr {$y1 + 1.4}] $terminals]
 }
 
 # ----------------------------------------------------------------------------
@@ -423,6 +520,11 @@ proc expand_row {row devices} {
             lappend elements [list res [split [string range $item 4 end] ,]]
         } elseif {[string match bars:* $item]} {
             lappend elements [list bars [split [string range $item 5 end] ,]]
+        } elseif {[string match chains:* $item]} {
+            lappend elements [list chains [lmap chain [split [string range $item 7 end] /] {
+                split $chain ,}]]
+        } elseif {[string match plate:* $item]} {
+            lappend elements [list plate [string range $item 6 end]]
         } elseif {[family [dict get $devices $item model]] eq "cap"} {
             lappend elements [list cap $item]
         } else {
@@ -447,7 +549,7 @@ proc expand_row {row devices} {
 # Space between outlines. A p-channel outline includes its own n-well, so
 # neighbouring p-channel devices overlap outlines to sit at diffusion spacing.
 proc element_gap {left right kind} {
-    if {$left eq "cap" || $right eq "cap"} {return $::cap_gap}
+    if {$left in {cap plate} || $right in {cap plate}} {return $::cap_gap}
     if {$left eq "mos" && $right eq "mos"} {
         return [expr {$kind eq "pfet" ? $::diffusion_gap - 2 * $::well_margin \
             : $::diffusion_gap}]
@@ -457,26 +559,34 @@ proc element_gap {left right kind} {
 
 proc row_family {row devices} {
     foreach item $row {
-        if {$item eq "tap" || [regexp {^(res|bars):} $item]} continue
-        if {[string match dummy:* $item]} {set item [string range $item 6 end]}
+        if {$item eq "tap" || [regexp {^(res|bars|chains):} $item]} continue
+        regexp {^(?:dummy|plate):(.*)$} $item -> item
         return [family [dict get $devices $item model]]
     }
     return nfet
 }
 
-# Devices that no row names go into rows of their own, so that a device added
-# to a schematic is drawn before its placement is chosen.
-proc complete_rows {rows devices} {
+# Devices that ROWS name, dummies aside
+proc named_devices {rows} {
     set named {}
     foreach row $rows {
         foreach item $row {
-            if {[regexp {^(res|bars):(.*)$} $item -> - names]} {
-                lappend named {*}[split $names ,]
+            if {[regexp {^(res|bars|chains):(.*)$} $item -> - names]} {
+                lappend named {*}[split $names ,/]
+            } elseif {[regexp {^plate:(.*)$} $item -> name]} {
+                lappend named $name
             } elseif {![string match dummy:* $item] && $item ne "tap"} {
                 lappend named $item
             }
         }
     }
+    return $named
+}
+
+# Devices that no row names go into rows of their own, so that a device added
+# to a schematic is drawn before its placement is chosen.
+proc complete_rows {rows devices} {
+    set named [named_devices $rows]
     foreach kind {pfet nfet res cap} {
         set extra {}
         foreach name [dict keys $devices] {
@@ -523,10 +633,19 @@ proc row_nets {elements devices side kind} {
                     if {[lindex $head 4] eq $side} {lappend nets [lindex $head 0]}
                 }
             }
+            chains {
+                foreach end [lindex [chain_plan [lindex $element 1] $devices] 2] {
+                    if {[lindex $end 4] eq $side} {lappend nets [lindex $end 0]}
+                }
+            }
             cap {
                 if {$side eq "down"} {
                     lappend nets [lindex [dict get $devices [lindex $element 1] nets] 1]
                 }
+            }
+            plate {
+                set index [expr {$side eq "down" ? 1 : 0}]
+                lappend nets [lindex [dict get $devices [lindex $element 1] nets] $index]
             }
         }
     }
@@ -551,7 +670,9 @@ proc place_element {element devices kind x y} {
         }
         res {return [place_res [lindex $element 1] $devices $x $y]}
         bars {return [place_bars [lindex $element 1] $devices $x $y]}
+        chains {return [place_chains [lindex $element 1] $devices $x $y]}
         cap {return [place_cap [dict get $devices [lindex $element 1]] $x $y]}
+        plate {return [place_cap [dict get $devices [lindex $element 1]] $x $y 0]}
     }
 }
 
@@ -564,7 +685,7 @@ proc build_block {cell rows devices ports port_side} {
     set ::shares [dict create]
     foreach row $rows {
         foreach item $row {
-            if {$item ne "tap" && ![regexp {^(dummy|res|bars):} $item]} {
+            if {$item ne "tap" && ![regexp {^(dummy|res|bars|chains|plate):} $item]} {
                 dict incr ::shares $item
             }
         }
@@ -688,6 +809,12 @@ proc build_block {cell rows devices ports port_side} {
     foreach stub $stubs {
         lassign $stub tx ty track_y layer
         set half [expr {$::stub_width / 2.0}]
+        if {$layer eq "m4"} {
+            rect metal4 [expr {$tx - 0.5}] [expr {min($ty, $track_y) - 0.3}] \
+                [expr {$tx + 0.5}] [expr {max($ty, $track_y) + 0.3}]
+            square via3 $tx $track_y $::via_size(via3)
+            continue
+        }
         if {$layer eq "m1"} {
             square via1 $tx $ty $::via_size(via1)
             foreach metal {metal1 metal2} {
@@ -902,8 +1029,6 @@ proc placed_spines {spines transform map} {
     return $result
 }
 
-load thesk_integ_a
-
 # ----------------------------------------------------------------------------
 # Port tracks
 # ----------------------------------------------------------------------------
@@ -929,14 +1054,15 @@ proc track_height {order} {
 # Draws each port track from LEFT to RIGHT with its label at the left end,
 # and joins each spine to the nearest track of its net with a via. The
 # tracks of a net drawn more than once are strapped together on metal 2 at
-# both ends.
-proc draw_port_tracks {rows spines left right} {
+# both ends. Nets in INNER only join blocks, so their tracks carry no label.
+proc draw_port_tracks {rows spines left right {inner {}}} {
     set half [expr {$::port_width / 2.0}]
     set by_net [dict create]
     foreach row $rows {
         lassign $row net ty
         dict lappend by_net $net $ty
         rect metal3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
+        if {$net in $inner} continue
         box [on_grid $left]um [on_grid [expr {$ty - $half}]]um \
             [on_grid [expr {$left + 1.0}]]um [on_grid [expr {$ty + $half}]]um
         label $net c metal3
