@@ -3,7 +3,7 @@
 # ============================================================================
 
 LAYOUT_BUILD    := $(BUILD)/layout
-LAYOUT_BLOCKS   := thesk_integ_a
+LAYOUT_BLOCKS   := thesk_integ_a thesk_bias
 LAYOUT_GDS      := $(patsubst %,$(LAYOUT_BUILD)/%.gds,$(LAYOUT_BLOCKS))
 LAYOUT_PICTURES := $(patsubst %,doc/%_layout.png,$(LAYOUT_BLOCKS))
 MAGICRC         := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
