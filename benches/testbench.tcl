@@ -67,10 +67,10 @@ xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1"
 }
 
 # Trim code, PD and RST held low, with both senses of PD and RST, for
-# benches that drive blocks below thesk_core
-proc tb::running_controls {code} {
+# benches that drive blocks below thesk_core; PD may be given a source value
+proc tb::running_controls {code {pd 0}} {
     return "[trim_inputs $code]
-vpd      pd_src  0 0
+vpd      pd_src  0 $pd
 xinv_pd  pd_src  0 0 vddio vddio pdb sky130_fd_sc_hd__inv_2
 xbuf_pd  pd_src  0 0 vddio vddio pd  sky130_fd_sc_hd__buf_2
 vrst     rst_src 0 0
