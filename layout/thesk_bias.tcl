@@ -57,8 +57,9 @@ proc slew_devices {prefixes indices} {
 # bar at each end, and "plate:X" is a MIM unit whose top plate leaves on a
 # track.
 
-# Beta multiplier and start-up. XMN1 sits between the two halves of XMN2,
-# and the mirror pair XMP1, XMP2 between its copies.
+# Beta multiplier, with the start-up in the rows of the loop that it senses.
+# XMN1 sits between the two halves of XMN2, and the mirror pair XMP1, XMP2
+# between its copies.
 set loop_rows {
     {tap dummy:XMP1 XMP3 XMP1 XMP2 XMP4 dummy:XMP1 tap}
     {tap XMP5 XMP6 plate:XCX tap}
