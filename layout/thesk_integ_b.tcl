@@ -11,10 +11,10 @@ layout_start thesk_integ_b
 # Rows run from top to bottom. "tap" is a well or substrate tap, "dummy:X" is
 # one dummy finger shaped like device X with every terminal on its rail,
 # "res:A,B,..." is one array of resistor bars in chain order, "bars:A,B,..."
-# is an array whose bars each leave on their own tracks, and "array:-,A,B,..."
-# holds two interleaved chains with a dummy bar at each "-". Both
-# transconductors use the same table; their degeneration bars are drawn in
-# one array with the CMFB.
+# is an array whose bars each leave on their own tracks, and
+# "chains:A,B,.../C,D,..." interleaves chains bar by bar in one array with a
+# dummy bar at each end. Both transconductors use the same table; their
+# degeneration bars are drawn in one array with the CMFB.
 
 set gm_rows {
     {tap dummy:XMTPA XMTPA XMTNA XMB1 XMBLA XMTNA XMTPA dummy:XMTPA XMQP tap}
@@ -41,15 +41,12 @@ set center_rows {
     {tap r.XCDEC1 r.XCDEC2 tap}
 }
 
-# gm4's seven degeneration bars and gm3's five alternate in one array, so
-# that a gradient moves both chains alike and Gm3/Gm4 holds. Both counts are
-# odd, so no order is symmetric; in this one the two centroids lie 0.17 of a
-# bar pitch apart.
-set degeneration {
-    - g4.XRS1 g3.XRS1 g4.XRS2 g3.XRS2 g4.XRS3 g3.XRS3
-    g4.XRS4 g4.XRS5 g3.XRS4 g4.XRS6 g4.XRS7 g3.XRS5 -
-}
-lappend center_rows [list tap array:[join $degeneration ,] tap]
+# gm4's seven degeneration bars and gm3's five are spread evenly along one
+# array, so that a gradient moves both chains alike and Gm3/Gm4 holds.
+set degeneration [list \
+    [lmap bar {1 2 3 4 5 6 7} {string cat g4.XRS $bar}] \
+    [lmap bar {1 2 3 4 5} {string cat g3.XRS $bar}]]
+lappend center_rows [list tap chains:[join [lmap chain $degeneration {join $chain ,}] /] tap]
 
 # bank switches, one a bit, mirrored between the P and N banks
 set bank_bits {XMN1 XMN2 XMN3}
