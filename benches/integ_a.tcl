@@ -47,7 +47,7 @@ iib1     ib1 0 2.5u
 iib2     ib2 0 2.5u
 iibc     ibc 0 2.5u
 xdut     vdd 0 inap inan inbp inbn outp outn vcm cm cm
-+        ib1 ib2 ibc pd pdb rst rstb t0 t1 t2 thesk_integ_a
++        ib1 ib2 ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_a
 
 .control
 ac dec 100 1k 10meg

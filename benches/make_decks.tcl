@@ -17,7 +17,7 @@ $body.end
 }
 
 # ----------------------------------------------------------------------------
-# Offset, untrimmed, at code 3
+# Offset, untrimmed, at code 6
 # ----------------------------------------------------------------------------
 # The gain from a 10 mV step refers the output offset to the input.
 deck offset "Thesk input offset, PD and RST low" "[tb::levels][tb::fixture]
@@ -61,7 +61,7 @@ $events.endc
 "
 }
 
-# running at code 3, after PD is released and the sequencer has freed RST
+# running at code 6, after PD is released and the sequencer has freed RST
 current_deck supply "Thesk supply current, running" idd_ua 60 {pwl(0 {vdd} 1u {vdd} 1.005u 0)} \
     "meas tran rst_fall when v(rst)=0.9 fall=1
 meas tran ready_rise when v(ready)=0.9 rise=1
@@ -71,7 +71,7 @@ meas tran ready_rise when v(ready)=0.9 rise=1
 current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}}
 
 # ----------------------------------------------------------------------------
-# Common-mode loops of both integrators, codes 0 and 7
+# Common-mode loops of both integrators, codes 0 and 15
 # ----------------------------------------------------------------------------
 # thesk_core joins cmo and cmc, so this bench builds the filter from its
 # integrators and places a Tian probe at each join. cmo is a diode, so a
@@ -108,13 +108,14 @@ xrstbuf  rstb_buf 0 0 vdd vdd rst_buf  sky130_fd_sc_hd__inv_2
 xt0buf   t0       0 0 vdd vdd t0_buf   sky130_fd_sc_hd__buf_1
 xt1buf   t1       0 0 vdd vdd t1_buf   sky130_fd_sc_hd__buf_1
 xt2buf   t2       0 0 vdd vdd t2_buf   sky130_fd_sc_hd__buf_1
+xt3buf   t3       0 0 vdd vdd t3_buf   sky130_fd_sc_hd__buf_1
 xbias    vdd 0 pd_buf pdb_buf rst_buf ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cmfb_b
 + thesk_bias
 xinta    vdd 0 inp inn outn outp v1p v1n vcm cmo_a cmc_a
-+ ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_a
 xintb    vdd 0 v1p v1n outn outp outp outn vcm cmo_b cmc_b
-+ ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_b
 vprobe_a cmc_a    cmo_a dc 0 ac 0
 iprobe_a 0        cmc_a dc 0 ac 0
@@ -139,13 +140,12 @@ set control ".control
 let supply = @vddio\[dc\]
 "
 set run 0
-foreach code {0 7} {
-    lassign [tb::code_levels $code 1] t0 t1 t2
-    append control "
-alter vt0 dc=[expr {$t0 * 1.0}]*supply
-alter vt1 dc=[expr {$t1 * 1.0}]*supply
-alter vt2 dc=[expr {$t2 * 1.0}]*supply
-op
+foreach code {0 15} {
+    append control \n
+    foreach level [tb::code_levels $code 1] pin [tb::trim_pins] {
+        append control "alter v$pin dc=[expr {$level * 1.0}]*supply\n"
+    }
+    append control "op
 let cm_error_mv = 1000*((v(v1p)+v(v1n))/2-v(vcm))
 print cm_error_mv
 let cm_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))

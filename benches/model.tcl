@@ -63,9 +63,9 @@ rvcm     vcm_src vcm 10k
 * ----------------------------------------------------------------------------
 xbias    vdd 0 pd pdb rst ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cmfb_b thesk_bias
 xinta    vdd 0 in1p in1n in2p in2n v1p v1n vcm cm_a cm_a
-+        ib_gm1 ib_gm2 ib_cmfb_a pd pdb rst rstb t0 t1 t2 thesk_integ_a
++        ib_gm1 ib_gm2 ib_cmfb_a pd pdb rst rstb [tb::trim_pins] thesk_integ_a
 xintb    vdd 0 in4p in4n in3p in3n v2p v2n vcm cm_b cm_b
-+        ib_gm4 ib_gm3 ib_cmfb_b pd pdb rst rstb t0 t1 t2 thesk_integ_b
++        ib_gm4 ib_gm3 ib_cmfb_b pd pdb rst rstb [tb::trim_pins] thesk_integ_b
 vhold1p  v1p vcm_src dc 0 ac 0
 vhold1n  v1n vcm_src dc 0 ac 0
 vhold2p  v2p vcm_src dc 0 ac 0
@@ -128,9 +128,42 @@ if {$hits != 2} {
 set probe [tb::write [file join $dir thesk_core_probe.spice] $core]
 
 set fixture [tb::fixture -code $code]
-if {![regsub {t0 t1 t2 thesk_core\n} $fixture "t0 t1 t2 v1p v1n thesk_core_probe\n" fixture]} {
+set pins [tb::trim_pins]
+if {![regsub "$pins thesk_core\n" $fixture "$pins v1p v1n thesk_core_probe\n" fixture]} {
     error "the fixture has no thesk_core instance to replace"
 }
+
+# Node impedances from an injection at V1 and one at OUT, with the trim
+# code optionally moved first
+proc node_control {{code ""} {suffix ""}} {
+    global f_node
+    set text ""
+    if {$code ne ""} {
+        append text "alter vin_dm acmag=0\n[tb::code_alters $code]"
+    }
+    append text "alter iinj1 acmag=1u
+ac lin 1 $f_node $f_node
+let z11_re$suffix = real(v(v1p) - v(v1n)) / 2u
+let z11_im$suffix = imag(v(v1p) - v(v1n)) / 2u
+let z21_re$suffix = real(v(outp) - v(outn)) / 2u
+let z21_im$suffix = imag(v(outp) - v(outn)) / 2u
+print z11_re$suffix z11_im$suffix z21_re$suffix z21_im$suffix
+
+alter iinj1 acmag=0
+alter iinj2 acmag=1u
+ac lin 1 $f_node $f_node
+let z12_re$suffix = real(v(v1p) - v(v1n)) / 2u
+let z12_im$suffix = imag(v(v1p) - v(v1n)) / 2u
+let z22_re$suffix = real(v(outp) - v(outn)) / 2u
+let z22_im$suffix = imag(v(outp) - v(outn)) / 2u
+print z12_re$suffix z12_im$suffix z22_re$suffix z22_im$suffix
+alter iinj2 acmag=0
+"
+    return $text
+}
+
+# The next code up, or down from the top, gives the capacitance of one step
+set neighbour [expr {$code < (1 << $tb::code_bits) - 1 ? $code + 1 : $code - 1}]
 
 # Noise at two frequencies, and integrated over the band on one grid for
 # both, because ngspice's integral on a coarse grid is off by up to 1 %.
@@ -164,26 +197,11 @@ print out_offset
 [tb::ac_control $code]
 
 alter vin_dm acmag=0
-alter iinj1 acmag=1u
-ac lin 1 $f_node $f_node
-let z11_re = real(v(v1p) - v(v1n)) / 2u
-let z11_im = imag(v(v1p) - v(v1n)) / 2u
-let z21_re = real(v(outp) - v(outn)) / 2u
-let z21_im = imag(v(outp) - v(outn)) / 2u
-print z11_re z11_im z21_re z21_im
-
-alter iinj1 acmag=0
-alter iinj2 acmag=1u
-ac lin 1 $f_node $f_node
-let z12_re = real(v(v1p) - v(v1n)) / 2u
-let z12_im = imag(v(v1p) - v(v1n)) / 2u
-let z22_re = real(v(outp) - v(outn)) / 2u
-let z22_im = imag(v(outp) - v(outn)) / 2u
-print z12_re z12_im z22_re z22_im
-
+[node_control]
 alter iinj2 acmag=0
 alter vin_dm acmag=1
 [noise_control]
+[node_control $neighbour _next]
 .endc
 .end
 "
@@ -193,12 +211,23 @@ foreach name {gain fc q} {
     set transistor($name) [tb::value $log $name$code]
 }
 set transistor(noise) [tb::value $log noise_total]
-foreach name {z11 z12 z21 z22} {
-    set $name [list [tb::value $log ${name}_re] [tb::value $log ${name}_im]]
+foreach suffix {"" _next} {
+    foreach name {z11 z12 z21 z22} {
+        set $name [list [tb::value $log ${name}_re$suffix] [tb::value $log ${name}_im$suffix]]
+    }
+    lassign [modelfit::admittance $z11 $z12 $z21 $z22] y11 y12 y21 y22
+    set node(c1$suffix) [modelfit::capacitance $y11 $f_node]
+    set node(c2$suffix) [modelfit::capacitance $y22 $f_node]
 }
-lassign [modelfit::admittance $z11 $z12 $z21 $z22] y11 y12 y21 y22
-set block(c1) [modelfit::capacitance $y11 $f_node]
-set block(c2) [modelfit::capacitance $y22 $f_node]
+set block(c1) $node(c1)
+set block(c2) $node(c2)
+set block(code_ref) $code
+foreach name {c1 c2} {
+    set block(${name}_step) [expr {($node(${name}_next) - $node($name)) / ($neighbour - $code)}]
+    if {$block(${name}_step) <= 0} {
+        error "$name does not grow with the trim code: $block(${name}_step) F a step"
+    }
+}
 
 set density_flicker [tb::value $log density_flicker]
 set density_white   [tb::value $log density_white]
@@ -211,10 +240,10 @@ set block(offset) [expr {[tb::value $log out_offset] / pow(10, $transistor(gain)
 # ----------------------------------------------------------------------------
 # Model at the same corner
 # ----------------------------------------------------------------------------
-# The model runs the transistors' measuring lines unchanged, so it keeps
-# trim sources that drive nothing.
+# The model runs the transistors' measuring lines unchanged, its trim pins
+# driven by the same sources.
 set parameters ""
-foreach name {gm1 gm2 gm3 gm4 c1 c2 g1 g2 offset white flicker} {
+foreach name {gm1 gm2 gm3 gm4 c1 c2 g1 g2 code_ref c1_step c2_step offset white flicker} {
     append parameters [format "+ %-8s = %.6e\n" $name $block($name)]
 }
 
@@ -227,7 +256,8 @@ vpd      pd      0 0
 vt0      t0      0 0
 vt1      t1      0 0
 vt2      t2      0 0
-nfilter  inp inn outp outn vcm pd 0 thesk_filter
+vt3      t3      0 0
+nfilter  inp inn outp outn vcm pd t0 t1 t2 t3 0 thesk_filter
 .model thesk_filter thesk
 $parameters
 .control
@@ -273,6 +303,8 @@ puts [format "g1_ns = %.4g"            [expr {$block(g1) * 1e9}]]
 puts [format "g2_ns = %.4g"            [expr {$block(g2) * 1e9}]]
 puts [format "c1_pf = %.5g"            [expr {$block(c1) * 1e12}]]
 puts [format "c2_pf = %.5g"            [expr {$block(c2) * 1e12}]]
+puts [format "c1_step_pf = %.4g"       [expr {$block(c1_step) * 1e12}]]
+puts [format "c2_step_pf = %.4g"       [expr {$block(c2_step) * 1e12}]]
 puts [format "offset_uv = %.4g"        [expr {$block(offset) * 1e6}]]
 puts [format "density_1khz_nv = %.4g"  [expr {$density_flicker * 1e9}]]
 puts [format "density_50khz_nv = %.4g" [expr {$density_white * 1e9}]]

@@ -5,8 +5,9 @@
 namespace eval tb {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # nominal trim code and the cutoff the search aims at
-    variable code_nominal 3
+    # nominal trim code, the width of the code and the cutoff the search aims at
+    variable code_nominal 6
+    variable code_bits    4
     variable fc_target    100e3
 }
 
@@ -48,8 +49,9 @@ proc tb::sequencer_gates {{root {$ROOT}}} {
 
 # Bits of a trim code as supply-referred source levels
 proc tb::code_levels {code {high {{vdd}}}} {
+    variable code_bits
     set levels {}
-    foreach bit {0 1 2} {
+    for {set bit 0} {$bit < $code_bits} {incr bit} {
         lappend levels [expr {(($code >> $bit) & 1) ? $high : 0}]
     }
     return $levels
@@ -57,13 +59,22 @@ proc tb::code_levels {code {high {{vdd}}}} {
 
 # Trim code lines driven through kit buffers from vddio
 proc tb::trim_inputs {code} {
-    lassign [code_levels $code] t0 t1 t2
-    return "vt0      t0_src  0 $t0
-vt1      t1_src  0 $t1
-vt2      t2_src  0 $t2
-xbuf_t0  t0_src  0 0 vddio vddio t0 sky130_fd_sc_hd__buf_1
-xbuf_t1  t1_src  0 0 vddio vddio t1 sky130_fd_sc_hd__buf_1
-xbuf_t2  t2_src  0 0 vddio vddio t2 sky130_fd_sc_hd__buf_1"
+    set sources ""
+    set buffers ""
+    foreach level [code_levels $code] bit [trim_pins] {
+        append sources [format "%-8s %-7s 0 %s\n" v$bit ${bit}_src $level]
+        append buffers [format "%-8s %-7s 0 0 vddio vddio %s sky130_fd_sc_hd__buf_1\n" \
+            xbuf_$bit ${bit}_src $bit]
+    }
+    return [string trimright "$sources$buffers" \n]
+}
+
+# Trim pin names, t0 first
+proc tb::trim_pins {} {
+    variable code_bits
+    set pins {}
+    for {set bit 0} {$bit < $code_bits} {incr bit} {lappend pins t$bit}
+    return $pins
 }
 
 # Trim code, PD and RST held low, with both senses of PD and RST, for
@@ -79,7 +90,7 @@ xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2"
 }
 
 # The fixture around thesk_core. Options:
-#   -code N        trim code (default 3)
+#   -code N        trim code (default 6)
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")
 #   -pd SPEC       PD source value (default: low)
 #   -rst SPEC      RST source value (default: low); "sequencer" lets the
@@ -88,7 +99,7 @@ xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2"
 #   -supply SPEC   core supply value (default {vdd})
 #   -io SPEC       bench driver supply value (default {vdd})
 proc tb::fixture {args} {
-    array set opt {-code 3 -input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
+    array set opt {-code 6 -input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
     array set opt $args
     set text "
 * ----------------------------------------------------------------------------
@@ -140,7 +151,7 @@ xbuf_rst rst_in  0 0 vddio vddio rst sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Macro and its loads
 * ----------------------------------------------------------------------------
-xcore    vdd 0 inp inn outp outn vcm pd rst t0 t1 t2 thesk_core
+xcore    vdd 0 inp inn outp outn vcm pd rst [trim_pins] thesk_core
 cload_p  outp 0 1p
 cload_n  outn 0 1p
 "
@@ -224,52 +235,123 @@ proc tb::value {log name} {
 # A part is trimmed once at test, at 27 C and 1.8 V, so the code is searched
 # on the corner's process there and reused at the corner's own supply and
 # temperature. PD and RST are held low, so the filter runs in AC.
-proc tb::ac_control {code} {
-    lassign [code_levels $code 1.8] t0 t1 t2
-    return "
-alter vt0 dc=$t0
-alter vt1 dc=$t1
-alter vt2 dc=$t2
-ac dec 100 1k 1meg
-let hdb$code = db(v(outp)-v(outn))
-let hph$code = cph(v(outp)-v(outn))*180/pi
-meas ac gain$code find hdb$code at=1k
-let rel$code = hdb$code - gain$code
-meas ac fc$code when rel$code=-3.0103
-meas ac fp$code when hph$code=-90
-meas ac hp$code find hdb$code at=fp$code
-let q$code = 10^((hp$code - gain$code)/20)
-print gain$code fc$code fp$code q$code
+proc tb::ac_control {code {stop 1meg}} {
+    return "\n[code_alters $code][ac_measures $code $stop]"
+}
+
+# The trim sources set to a code, at 1.8 V
+proc tb::code_alters {code} {
+    set text ""
+    foreach level [code_levels $code 1.8] pin [trim_pins] {
+        append text "alter v$pin dc=$level\n"
+    }
+    return $text
+}
+
+proc tb::ac_measures {id stop} {
+    return "ac dec 100 1k $stop
+let hdb$id = db(v(outp)-v(outn))
+let hph$id = cph(v(outp)-v(outn))*180/pi
+meas ac gain$id find hdb$id at=1k
+let rel$id = hdb$id - gain$id
+meas ac fc$id when rel$id=-3.0103
+meas ac fp$id when hph$id=-90
+meas ac hp$id find hdb$id at=fp$id
+let q$id = 10^((hp$id - gain$id)/20)
+print gain$id fc$id fp$id q$id
 "
 }
 
+# One trial of the search at the code held in const.trial: the trim sources
+# are set from its bits, and its cutoff goes into const.fc_trial.
+proc tb::search_trial {} {
+    variable code_bits
+    set text ""
+    set bit 0
+    foreach pin [trim_pins] {
+        set weight [expr {1 << $bit}]
+        append text "let const.level = 1.8 * (floor(const.trial / $weight) - 2 * floor(const.trial / [expr {2 * $weight}]))
+alter v$pin dc = const.level
+"
+        incr bit
+    }
+    append text "ac dec 100 1k 1meg
+let hdbt = db(v(outp)-v(outn))
+meas ac gaint find hdbt at=1k
+let relt = hdbt - gaint
+meas ac fct when relt=-3.0103
+let const.fc_trial = fct
+echo trial = \$&const.trial fc = \$&const.fc_trial
+"
+    return $text
+}
+
+# The cutoff falls as the code rises, so the code nearest the target is
+# found by bisection: the bracket [lo, hi] keeps fc(lo) above the target and
+# fc(hi) below it, and each trial halves it. An end of the range that no
+# trial reached is tried at the close, so a part beyond the range ends on
+# that end.
 proc tb::trim_search {dir} {
     variable root
     variable fc_target
+    variable code_bits
+    set top [expr {(1 << $code_bits) - 1}]
     set header [header_at [env SIGNOFF_HEADER] 27 1.8 [file join $dir search_header.spice]]
-    set deck "* trim search at 27 C and 1.8 V
+    set trial [search_trial]
+    set deck "* trim search at 27 C and 1.8 V, by bisection
 .include $header
 .include [env SIGNOFF_NETLIST]
 [levels $root][fixture]
 .control
+setplot const
+let lo = 0
+let hi = $top
+let fc_lo = -1
+let fc_hi = -1
+let trial = 0
+let fc_trial = 0
+let level = 0
+while const.hi - const.lo > 1
+let const.trial = floor((const.lo + const.hi) / 2)
+$trial
+if const.fc_trial > $fc_target
+let const.lo = const.trial
+let const.fc_lo = const.fc_trial
+else
+let const.hi = const.trial
+let const.fc_hi = const.fc_trial
+end
+end
+if const.fc_lo < 0
+let const.trial = const.lo
+$trial
+let const.fc_lo = const.fc_trial
+end
+if const.fc_hi < 0
+let const.trial = const.hi
+$trial
+let const.fc_hi = const.fc_trial
+end
+let code_lo = const.lo
+let code_hi = const.hi
+let search_fc_lo = const.fc_lo
+let search_fc_hi = const.fc_hi
+print code_lo code_hi search_fc_lo search_fc_hi
+.endc
+.end
 "
-    for {set code 0} {$code < 8} {incr code} {
-        append deck [ac_control $code]
-    }
-    append deck ".endc\n.end\n"
     set log [ngspice [write [file join $dir search.sp] $deck]]
+    set lo [expr {int(round([value $log code_lo]))}]
+    set hi [expr {int(round([value $log code_hi]))}]
+    set fc_lo [value $log search_fc_lo]
+    set fc_hi [value $log search_fc_hi]
+    return [nearest_code $lo $fc_lo $hi $fc_hi $fc_target]
+}
 
-    set best -1
-    set best_error 1e99
-    for {set code 0} {$code < 8} {incr code} {
-        set fc [value $log fc$code]
-        set error [expr {abs($fc - $fc_target)}]
-        if {$error < $best_error} {
-            set best $code
-            set best_error $error
-        }
-    }
-    return $best
+# Of two neighbouring codes, the one whose cutoff is nearer the target
+proc tb::nearest_code {lo fc_lo hi fc_hi target} {
+    if {abs($fc_lo - $target) <= abs($fc_hi - $target)} {return $lo}
+    return $hi
 }
 
 # ----------------------------------------------------------------------------

@@ -40,7 +40,7 @@ set center_rows {
 }
 
 # the bank rows are dealt from the netlist, P N N P
-set bank_switches {tap p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 tap}
+set bank_switches {tap p.XMN0 p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 n.XMN0 tap}
 
 # ----------------------------------------------------------------------------
 # Blocks
@@ -88,7 +88,7 @@ load thesk_integ_a
 # their coupling low
 set track_order {
     vdd inap inan inbp inbn vcm cmo cmc ib1 ib2 ibc pd pdb rst rstb
-    outp vss outn t0 t1 t2
+    outp vss outn t0 t1 t2 t3
 }
 set track_y [track_rows $track_order]
 set channel_height [track_height $track_order]

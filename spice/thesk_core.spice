@@ -2,7 +2,7 @@
 * thesk_core.spice             Thesk biquad with bias and control buffers
 * ============================================================================
 
-.subckt thesk_core vdd vss inp inn outp outn vcm pd rst t0 t1 t2
+.subckt thesk_core vdd vss inp inn outp outn vcm pd rst t0 t1 t2 t3
 
 * ----------------------------------------------------------------------------
 * Control buffers
@@ -17,6 +17,7 @@ xrstinb rst_buf vss vss vdd vdd rstb_buf sky130_fd_sc_hd__inv_2
 xt0buf  t0      vss vss vdd vdd t0_buf  sky130_fd_sc_hd__buf_1
 xt1buf  t1      vss vss vdd vdd t1_buf  sky130_fd_sc_hd__buf_1
 xt2buf  t2      vss vss vdd vdd t2_buf  sky130_fd_sc_hd__buf_1
+xt3buf  t3      vss vss vdd vdd t3_buf  sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -29,10 +30,10 @@ xbias vdd vss pd_buf pdb_buf rst_buf ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cm
 * ----------------------------------------------------------------------------
 * The feedback inputs are crossed (outn on inbp) for the negative loop sign.
 xinta vdd vss inp inn outn outp v1p v1n vcm cm_a cm_a
-+ ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_a
 xintb vdd vss v1p v1n outn outp outp outn vcm cm_b cm_b
-+ ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf
++ ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_b
 
 * ----------------------------------------------------------------------------
