@@ -84,11 +84,14 @@ if {[info exists ::env(LAYOUT_BLOCK)]} {
 
 load thesk_integ_a
 
-# Port tracks, top first, with VSS between the two integrator nodes to keep
-# their coupling low
+# Port tracks in a hand-set order, top first. No filter input runs beside an
+# output or a feedback input: each input pair is flanked by VSS, and the P
+# and N tracks of a pair have the same neighbours.
 set track_order {
-    vdd inap inan inbp inbn vcm cmo cmc ib1 ib2 ibc pd pdb rst rstb
-    outp vss outn t0 t1 t2 t3
+    vdd pd pdb rst rstb ib1 ib2 ibc cmc cmo vcm
+    vss inbp inbn vss inap inan vss
+    outp vss outn vss
+    t0 t1 t2 t3
 }
 set track_y [track_rows $track_order]
 set channel_height [track_height $track_order]
