@@ -8,8 +8,9 @@ set dir  [tb::env SIGNOFF_DIR]
 set code $tb::code_nominal
 
 # gm1 drives the node open loop, with gm2's inputs held at the common mode
-# and the common-mode loop closed as in the core. The node carries the
-# block's own capacitance only, without the fan-out of the next integrator.
+# and the common-mode loop closed as in the core. The node is loaded by its
+# next stage, a transconductor like gm4 whose outputs are held at the common
+# mode.
 set deck "* unity-gain frequency of gm1 into its node at code $code
 .include [tb::env SIGNOFF_HEADER]
 .include [tb::env SIGNOFF_NETLIST]
@@ -48,6 +49,14 @@ iib2     ib2 0 2.5u
 iibc     ibc 0 2.5u
 xdut     vdd 0 inap inan inbp inbn outp outn vcm cm cm
 +        ib1 ib2 ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_a
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+iibn     ibn 0 2.5u
+xnext    vdd 0 outp outn nextp nextn vcm_src ibn pd pdb thesk_gm
+vnextp   nextp vcm_src 0
+vnextn   nextn vcm_src 0
 
 .control
 ac dec 100 1k 10meg
