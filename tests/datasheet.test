@@ -127,12 +127,13 @@ test worst-garbled {a cell that is not a number is an error} -body {
 test noise-blocks {devices fall into their blocks and types} -body {
     lmap device {
         r.xcore.xinta.x288.x0.rbody
-        m.xcore.xintb.xgm3.xmtna.msky130_fd_pr__pfet_01v8
-        m.xcore.xintb.xcmfb.xmsp.msky130_fd_pr__pfet_01v8_lvt
-        m.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8
+        m.xcore.xintb.x17.msky130_fd_pr__pfet_01v8
+        m.xcore.xintb.x203.msky130_fd_pr__pfet_01v8_lvt
+        m.xcore.xbias.x5.msky130_fd_pr__nfet_01v8
+        m.xcore.xt3buf.x1.msky130_fd_pr__nfet_01v8
         m.xbuf_pd.x1.msky130_fd_pr__nfet_01v8
     } {list [datasheet::block $device] [datasheet::device_type $device]}
-} -result {{{thesk_integ_a (extracted)} res_high_po} {{gm3 (damping)} pfet_01v8} {{CMFB B} pfet_01v8_lvt} {bias nfet_01v8} {{testbench drivers} nfet_01v8}}
+} -result {{{thesk_integ_a (extracted)} res_high_po} {{thesk_integ_b (extracted)} pfet_01v8} {{thesk_integ_b (extracted)} pfet_01v8_lvt} {{thesk_bias (extracted)} nfet_01v8} {{control buffers} nfet_01v8} {{testbench drivers} nfet_01v8}}
 
 # ----------------------------------------------------------------------------
 # Command
