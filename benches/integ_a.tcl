@@ -9,8 +9,7 @@ set code $tb::code_nominal
 
 # gm1 drives the node open loop, with gm2's inputs held at the common mode
 # and the common-mode loop closed as in the core. The node is loaded by its
-# next stage, a transconductor like gm4 whose outputs are held at the common
-# mode.
+# next stage.
 set deck "* unity-gain frequency of gm1 into its node at code $code
 .include [tb::env SIGNOFF_HEADER]
 .include [tb::env SIGNOFF_NETLIST]
@@ -53,8 +52,13 @@ xdut     vdd 0 inap inan inbp inbn outp outn vcm cm cm
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
-iibn     ibn 0 2.5u
-xnext    vdd 0 outp outn nextp nextn vcm_src ibn pd pdb thesk_gm
+* gm4 is the same cell as gm1, so a second copy of the block, its outputs
+* held at the common mode, loads the node as the next integrator does.
+iibn1    ibn1 0 2.5u
+iibn2    ibn2 0 2.5u
+iibnc    ibnc 0 2.5u
+xnext    vdd 0 outp outn vcm_src vcm_src nextp nextn vcm nextcm nextcm
++        ibn1 ibn2 ibnc pd pdb rst rstb [tb::trim_pins] thesk_integ_a
 vnextp   nextp vcm_src 0
 vnextn   nextn vcm_src 0
 

@@ -56,12 +56,12 @@ iib1_4   g4_ib1   0 2.5u
 iib2_4   g4_ib2   0 2.5u
 iibc_4   g4_ibc   0 2.5u
 xdut4    vdd 0 g4_inap g4_inan g4_inbp g4_inbn g4_outp g4_outn vcm g4_cm g4_cm
-+        g4_ib1 g4_ib2 g4_ibc pd pdb rst rstb t0 t1 t2 thesk_integ_b
++        g4_ib1 g4_ib2 g4_ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_b
 iib1_3   g3_ib1   0 2.5u
 iib2_3   g3_ib2   0 2.5u
 iibc_3   g3_ibc   0 2.5u
 xdut3    vdd 0 g3_inap g3_inan g3_inbp g3_inbn g3_outp g3_outn vcm g3_cm g3_cm
-+        g3_ib1 g3_ib2 g3_ibc pd pdb rst rstb t0 t1 t2 thesk_integ_b
++        g3_ib1 g3_ib2 g3_ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_b
 
 .control
 ac dec 100 1k 10meg

@@ -69,11 +69,17 @@ schematic = \"build/netlist/{cell}.spice\"
 bench     = \"startup\"
 reason    = \"analog leaf cells have no logic; the specification rows judge them in the whole filter\"
 
-# The first integrator is simulated extracted, as in the project's own run.
+# The drawn blocks are simulated extracted, as in the project's own run.
 \[\[cell\]\]
 name       = \"thesk_integ_a\"
 layout     = \"build/layout/thesk_integ_a.gds\"
 schematic  = \"spice/thesk_integ_a.spice\"
+parasitics = \"c\"
+
+\[\[cell\]\]
+name       = \"thesk_integ_b\"
+layout     = \"build/layout/thesk_integ_b.gds\"
+schematic  = \"spice/thesk_integ_b.spice\"
 parasitics = \"c\"
 
 \[spice\]
@@ -129,9 +135,9 @@ foreach block $blocks {
 }
 
 # The margins bench finds each device by its schematic name, so it keeps the
-# first integrator's schematic.
+# integrators' schematics.
 foreach bench {tone ac margins startup} {
-    set bench_cells [expr {$bench eq "margins" ? $cells : "$cells, \"thesk_integ_a\""}]
+    set bench_cells [expr {$bench eq "margins" ? $cells : "$cells, \"thesk_integ_a\", \"thesk_integ_b\""}]
     append text "\[\[bench\]\]\nname    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"\ncell    = \[$bench_cells\]\n\n"
 }
 foreach bench {cmfb} {

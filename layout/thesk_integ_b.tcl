@@ -49,7 +49,7 @@ set degeneration [list \
 lappend center_rows [list tap chains:[join [lmap chain $degeneration {join $chain ,}] /] tap]
 
 # bank switches, one a bit, mirrored between the P and N banks
-set bank_bits {XMN1 XMN2 XMN3}
+set bank_bits {XMN0 XMN1 XMN2 XMN3}
 set bank_switches [concat tap [lmap bit $bank_bits {string cat p. $bit}] \
     [lmap bit [lreverse $bank_bits] {string cat n. $bit}] tap]
 
@@ -120,7 +120,7 @@ load thesk_integ_b
 # between the two integrator nodes to keep their coupling low.
 set track_order {
     vdd vcm cmo cmc ib1 ib2 ibc pd pdb rst rstb
-    vss inap inan vss inbp inbn vss outp vss outn vss t0 t1 t2
+    vss inap inan vss inbp inbn vss outp vss outn vss t0 t1 t2 t3
 }
 set track_y [track_rows $track_order]
 set channel_height [track_height $track_order]
