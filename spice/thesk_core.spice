@@ -39,11 +39,11 @@ xintb vdd vss v1p v1n outn outp outp outn vcm cm_b cm_b
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Routing between the integrators and out to the pins, from a floor plan
+* Routing between the drawn blocks and out to the pins, from a floor plan
 * with the two integrators side by side; bias lines run the macro's width.
-* thesk_integ_a is drawn and comes extracted, so only the parts of its port
-* nets outside it are estimated here: its bias lines keep the half that
-* runs from the bias cell to its edge.
+* The integrators come extracted with their own wiring, so only the parts
+* of these nets outside them are estimated here: each bias line keeps the
+* half that runs from the bias cell to its integrator's edge.
 cw_v1p   v1p       vss 60f
 cw_v1n   v1n       vss 60f
 cw_outp  outp      vss 80f
@@ -54,9 +54,9 @@ cw_cma   cm_a      vss 20f
 cw_cmb   cm_b      vss 20f
 cw_ib1   ib_gm1    vss 20f
 cw_ib2   ib_gm2    vss 20f
-cw_ib4   ib_gm4    vss 40f
-cw_ib3   ib_gm3    vss 40f
+cw_ib4   ib_gm4    vss 20f
+cw_ib3   ib_gm3    vss 20f
 cw_ibca  ib_cmfb_a vss 20f
-cw_ibcb  ib_cmfb_b vss 40f
+cw_ibcb  ib_cmfb_b vss 20f
 
 .ends thesk_core
