@@ -185,3 +185,11 @@ The first vcm decoupling capacitor of the reset cell was one 35 x 35 um MIM. Mag
 
 With the drawn integrator in the filter, every run of the start-up deck gave no value, because the deck named the tails of gm1, gm2 and CMFB A by their schematic instances, which the flat extraction renumbers and splits into fingers. The start-up bench is now a Tcl command bench that finds each tail's fingers by their drain and source nets in the netlist that runs and sums their currents.
 
+
+4 Failures met drawing the second integrator and the bias
+=========================================================
+
+4.1 RST's edge reached the first transconductor's tail
+------------------------------------------------------
+
+With the second integrator and the bias extracted as well, the ``startup`` bench at tt gave 6.248 us for ``bias_startup`` against a limit of 5 us, from gm1's two tails only, in both wake-ups. A run of the same deck that wrote gm1's tail current showed it within 0.03 % of final by 5.5 us after the release and then 3.8 % low when RST fell, back within 1 % 0.25 us later. In the first integrator's port channel the hand-set track order of section 1 laid ``rstb`` beside ``ib1``, the gate line of gm1's tail mirror, so RST's edge coupled into the tail. VDD now runs between the switched lines and the bias lines in both integrators, and the same bench gives 1.864 us at tt.

@@ -86,9 +86,10 @@ load thesk_integ_a
 
 # Port tracks in a hand-set order, top first. No filter input runs beside an
 # output or a feedback input: each input pair is flanked by VSS, and the P
-# and N tracks of a pair have the same neighbours.
+# and N tracks of a pair have the same neighbours. VDD lies between the
+# switched lines and the bias lines, so that RST's edges do not reach a tail.
 set track_order {
-    vdd pd pdb rst rstb ib1 ib2 ibc cmc cmo vcm
+    pd pdb rst rstb vdd ib1 ib2 ibc cmc cmo vcm
     vss inbp inbn vss inap inan vss
     outp vss outn vss
     t0 t1 t2 t3

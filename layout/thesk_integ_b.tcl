@@ -117,9 +117,10 @@ if {[info exists ::env(LAYOUT_BLOCK)]} {
 load thesk_integ_b
 
 # Port tracks, top first. Each input pair is flanked by VSS, and VSS lies
-# between the two integrator nodes to keep their coupling low.
+# between the two integrator nodes to keep their coupling low. VDD lies
+# between the bias lines and the switched lines.
 set track_order {
-    vdd vcm cmo cmc ib1 ib2 ibc pd pdb rst rstb
+    vdd vcm cmo cmc ib1 ib2 ibc vdd pd pdb rst rstb
     vss inap inan vss inbp inbn vss outp vss outn vss t0 t1 t2 t3
 }
 set track_y [track_rows $track_order]
