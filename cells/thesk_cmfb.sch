@@ -13,16 +13,22 @@ T {Bias reference} -60 -500 0 0 0.3 0.3 {}
 T {diode stack, 2.5 uA from the bias} -130 -165 0 0 0.2 0.2 {}
 T {clamp} 200 -290 0 0 0.2 0.2 {}
 T {Tails} 380 -500 0 0 0.3 0.3 {}
-T {5 uA, low saturation voltage for ss_cold} 540 -270 0 0 0.2 0.2 {}
-T {matches MTPA, MTPB} 1120 -270 0 0 0.2 0.2 {}
+T {5 uA, low saturation voltage for ss_cold} 480 -460 0 0 0.2 0.2 {}
+T {matches MTPA, MTPB} 1080 -460 0 0 0.2 0.2 {}
 T {Sense pairs, outputs against vcm} -90 -125 0 0 0.3 0.3 {}
-T {moderate inversion, gm sized for loop B at ss, 1.62 V, low resistors} -90 -85 0 0 0.2 0.2 {}
-T {matches MSP, MRP} 1200 -50 0 0 0.2 0.2 {}
-T {Diode loads} 160 200 0 0 0.3 0.3 {}
-T {matches the output diode} 160 240 0 0 0.2 0.2 {}
+T {moderate inversion, gm sized for loop B at ss, 1.62 V, low resistors} -120 -85 0 0 0.2 0.2 {}
+T {matches MSP, MRP} 1250 -85 0 0 0.2 0.2 {}
+T {Diode loads} 110 200 0 0 0.3 0.3 {}
+T {matches the output diode} 60 240 0 0 0.2 0.2 {}
 T {5 uA, replica of two cmc fingers and their resistor} 560 200 0 0 0.2 0.2 {}
 T {L 6, not the fingers' 8: with L 8 these diodes and their resistors stall the supply-ramp transient at ss_hot} 510 240 0 0 0.2 0.2 {}
 T {clamp} 1340 310 0 0 0.2 0.2 {}
+T {W/L 1/0.5, holds tail_p_mid at vdd in power-down} 600 -270 0 0 0.2 0.2 {}
+T {matches MPUP} 1200 -270 0 0 0.2 0.2 {}
+T {W/L 1/0.5, tail_p to vss in power-down} 60 70 0 0 0.2 0.2 {}
+T {matches MPDP} 1270 60 0 0 0.2 0.2 {}
+T {The tail nodes are clamped to vss, not vdd. Held at vdd, the pairs
+would conduct into the clamped cmo.} 380 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 520 0 1 {name=p2 lab=vss}
 C {ipin.sym} -200 -40 0 0 {name=p3 lab=outp}
@@ -93,6 +99,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -320 0 0 {name=MPUP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -320 0 0 {name=MPUN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 230 20 0 0 {name=MPDP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 20 0 0 {name=MPDN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 
 C {lab_wire.sym} 20 -290 0 1 {name=l1 lab=ib_mid}
 C {lab_pin.sym} 20 -340 0 1 {name=l2 lab=vdd}
@@ -125,8 +147,16 @@ C {lab_wire.sym} 1080 270 0 1 {name=l28 lab=cmo_mid}
 C {lab_wire.sym} 1080 370 0 1 {name=l29 lab=do1}
 C {lab_pin.sym} 1280 260 0 0 {name=l30 lab=pd}
 C {lab_pin.sym} 1320 260 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 540 -320 0 0 {name=l32 lab=pdb}
+C {lab_pin.sym} 580 -320 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1140 -320 0 0 {name=l34 lab=pdb}
+C {lab_pin.sym} 1180 -320 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 210 20 0 0 {name=l36 lab=pd}
+C {lab_pin.sym} 250 20 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1200 20 0 0 {name=l38 lab=pd}
+C {lab_pin.sym} 1240 20 0 1 {name=l39 lab=vss}
 
-N -200 -420 1020 -420 {lab=vdd}
+N -200 -420 1180 -420 {lab=vdd}
 N -200 520 1320 520 {lab=vss}
 N 20 -370 20 -420 {lab=vdd}
 N 20 -310 20 -270 {lab=ib_mid}
@@ -181,3 +211,13 @@ N 1040 320 1040 520 {lab=vss}
 N 1060 420 1040 420 {lab=vss}
 N 1320 230 1320 140 {lab=cmo}
 N 1320 290 1320 520 {lab=vss}
+N 580 -350 580 -420 {lab=vdd}
+N 420 -290 580 -290 {lab=tail_p_mid}
+N 1180 -350 1180 -420 {lab=vdd}
+N 1020 -290 1180 -290 {lab=tail_n_mid}
+N 250 -120 340 -120 {lab=tail_p}
+N 250 -120 250 -10 {lab=tail_p}
+N 250 50 250 520 {lab=vss}
+N 1140 -120 1240 -120 {lab=tail_n}
+N 1240 -120 1240 -10 {lab=tail_n}
+N 1240 50 1240 520 {lab=vss}

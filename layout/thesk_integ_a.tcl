@@ -30,13 +30,15 @@ set gm_rows {
 
 set center_rows {
     {tap dummy:c.XMTPA c.XMTPA c.XMTNA c.XMB1 dummy:c.XMTPA tap}
-    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
+    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPUP c.XMPU c.XMPUN tap}
     {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
      dummy:c.XMSP tap}
     {tap r.XMP2 r.XMDP2 r.XMP1 r.XMDP3 r.XMP3 tap}
     {tap dummy:c.XMDSA c.XMDSA c.XMDOA c.XMDOA c.XMDSA dummy:c.XMDSA tap}
-    {tap c.XMPD r.XMN1 tap}
+    {tap c.XMPDP c.XMPD c.XMPDN r.XMNH2 r.XMN1 r.XMNH3 tap}
     {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
+    {tap r.XCDEC1 r.XCDEC2 tap}
+    {tap r.XCDEC3 r.XCDEC4 tap}
 }
 
 # the bank rows are dealt from the netlist, P N N P
@@ -89,7 +91,7 @@ load thesk_integ_a
 # and N tracks of a pair have the same neighbours. VDD lies between the
 # switched lines and the bias lines, so that RST's edges do not reach a tail.
 set track_order {
-    pd pdb rst rstb vdd ib1 ib2 ibc cmc cmo vcm
+    pd pdb rst rstb vdd ib1 ib2 ibc cmc cmo vdd vcm
     vss inbp inbn vss inap inan vss
     outp vss outn vss
     t0 t1 t2 t3

@@ -31,14 +31,15 @@ set gm_rows {
 
 set center_rows {
     {tap dummy:c.XMTPA c.XMTPA c.XMTNA c.XMB1 dummy:c.XMTPA tap}
-    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPU tap}
+    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPUP c.XMPU c.XMPUN tap}
     {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
      dummy:c.XMSP tap}
     {tap r.XMP2 r.XMDP2 r.XMP1 r.XMDP3 r.XMP3 tap}
     {tap dummy:c.XMDSA c.XMDSA c.XMDOA c.XMDOA c.XMDSA dummy:c.XMDSA tap}
-    {tap c.XMPD r.XMN1 tap}
+    {tap c.XMPDP c.XMPD c.XMPDN r.XMNH2 r.XMN1 r.XMNH3 tap}
     {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
     {tap r.XCDEC1 r.XCDEC2 tap}
+    {tap r.XCDEC3 r.XCDEC4 tap}
 }
 
 # gm4's seven degeneration bars and gm3's five are spread evenly along one
@@ -120,7 +121,7 @@ load thesk_integ_b
 # between the two integrator nodes to keep their coupling low. VDD lies
 # between the bias lines and the switched lines.
 set track_order {
-    vdd vcm cmo cmc ib1 ib2 ibc vdd pd pdb rst rstb
+    vdd vcm vdd cmo cmc ib1 ib2 ibc vdd pd pdb rst rstb
     vss inap inan vss inbp inbn vss outp vss outn vss t0 t1 t2 t3
 }
 set track_y [track_rows $track_order]

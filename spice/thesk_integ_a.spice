@@ -21,6 +21,6 @@ xcapp outp vss t0 t1 t2 t3 thesk_capbank
 xcapn outn vss t0 t1 t2 t3 thesk_capbank
 
 * reset to vcm
-xrst  outp outn vcm rst rstb vdd vss thesk_reset
+xrst  outp outn vcm rst rstb pd vdd vss thesk_reset
 
 .ends thesk_integ_a
