@@ -5,7 +5,7 @@ Thesk design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work started, and a second review added three cases later. Each finding below was worked through the plan with concrete numbers, and the fix went into the plan or the circuit. No limit was eased. The last column names the bench and row that shows the fix, or the pending key that stands for it while the part is not built.
+The plan was reviewed against the specification before design work started, a second review added three cases later, and the drawn first integrator was reviewed before the rest of the core was drawn (section 7). Each finding below was worked through the plan with concrete numbers, and the fix went into the plan or the circuit. No limit was eased. The last column names the bench and row that shows the fix, or the pending key that stands for it while the part is not built.
 
 2 Findings of the first review
 ==============================
@@ -145,7 +145,7 @@ The cases below were found by the runs of this stage and are kept with their cov
    * - The first cut misses gain and THD at 125 C on every process, not only at ff_hot and ss_hot (tt at 1.8 V and 125 C gave -0.81 dB and -38.2 dBc in the first crossings run)
      - serious
      - The load and tail rework of section 4 above
-     - ``make crossings``, doc/crossings.rst
+     - ``make crossings`` and its report of the crossings
    * - A load-line boost and tail-line replicas ratioed to the first cut's mirrors stop the tails from settling once the mirrors are resized (bias start-up 40 us and VCM moved by up to 39 mV after the two reworks were merged)
      - serious
      - Replicas at a quarter of the new mirrors, a boost of the load gate line that stops short of its value, and 2.5 pF of decoupling with L=16 switches in the reset cell against the CMFB's turn-on spike, whose cause (the CMFB tail nodes float in power-down) is not removed
@@ -153,7 +153,7 @@ The cases below were found by the runs of this stage and are kept with their cov
    * - At ss transistors with low passives, 1.62 V and -40 C the tails lose headroom and a positive common-mode path through the second integrator reverses loop A of the common-mode feedback (-83.9 dB at 10 Hz)
      - serious
      - Wider CMFB sense and reference pairs outweigh the path (+78.1 dB); the tails' headroom at that crossing is not changed
-     - ``make crossings``, cmfb rows at every crossing in doc/crossings.rst
+     - ``make crossings``, cmfb rows at every crossing in the crossings report
    * - The drawn integrator adds about 1.75 pF of wiring to each of its nodes, so its unity-gain frequency falls by about 8.6 % from the schematic
      - moderate
      - The trim search absorbs it; every bench of the filter simulates the extracted integrator
@@ -174,7 +174,7 @@ The cases below were found while the model, the sequencer's benches and flow and
      - Covered by
    * - With the flow's gates in the supply deck, the kit's flip-flops lost or repeated counts at the default solver tolerance, and READY rose four cycles late (24.75 us after the start instead of 22.75 us, in ``signoff sim`` of the supply bench at tt), so the running current would have been taken in a wrong state
      - serious
-     - The supply and power-down decks run at ``reltol=1e-5`` and print when RST falls and READY rises (doc/failures.rst section 2.16)
+     - The supply and power-down decks run at ``reltol=1e-5`` and print when RST falls and READY rises (the design notes, section 2.16)
      - rows supply_current and powerdown_current
    * - Once the sequencer's flip-flops are counted, with the clock running during power-down, the power-down current at ff_hot rises from 0.159 uA to 0.538 uA (``signoff sim`` of the powerdown bench), as finding 5 of section 4 foresaw
      - minor
@@ -188,3 +188,53 @@ The cases below were found while the model, the sequencer's benches and flow and
      - minor
      - None. The own row model_noise holds the error to 10 %
      - own row model_noise at every corner
+
+7 Review of the drawn first integrator, and cases found drawing the rest of the core
+=====================================================================================
+
+The first four rows are the findings of the design review's section on the drawn first integrator and the clamp of the CMFB tail nodes that the same step asked for; the rows after them are cases found while the second integrator and the bias were drawn. Figures come from ``signoff sim signoff/thesk.toml BENCH --corner C`` at the commit named, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first integrator's port tracks ran in ``.subckt`` order, so INN ran beside the feedback input tied to OUTN, and the response flattened in the stopband: the largest response from 10 to 100 MHz at tt was -61.02 dB in the ac bench swept to 100 MHz, before the reorder (commit 1db1b0b)
+     - serious
+     - Port tracks in a hand-set order: no filter input beside an output or a feedback input, each input pair between VSS tracks, the P and N tracks of a pair with the same neighbours; the same in the second integrator. After it the same bench gave -80.02 dB at tt with only the first integrator drawn (commit bd7f2aa), and -77.04 dB with all three blocks drawn (commit e7a8088)
+     - own row stopband (at most -75 dB) at every corner and at every crossing of ``make crossings``
+   * - The drawn wiring used up the 3-bit trim: the search found code 2 at tt and code 0 on the ss process, where code 3 gave 71 kHz at 27 C
+     - serious
+     - Each bank gains a 1 pF unit (TRIM[3:0]: 1, 2, 4 and 8 pF) and its fixed MIM is sized against the extracted node; the search bisects the 16 codes. It finds code 6 at tt with 6 codes of room, code 12 at ff_hot with 3 and code 2 at ss_hot with 2 (commit e7a8088). The datasheet states the trim at test and the cutoff at code 6 untrimmed per corner
+     - rows cutoff and own row trim_room (at least 1 code at each end) at every corner, the ac bench's printed code
+   * - The model had no trim pins, no offset spread and no output limit
+     - moderate
+     - TRIM[3:0] is an input of ``model/thesk.va``, with C1 and C2 per code from the bank. The offset parameter's spread, the output limit and AUTO are not built in this step; they come with the automatic tuning
+     - model rows at the code that the ac bench finds, at every corner; the rest is pending key model-offset-limit
+   * - The CMFB tail nodes floated in power-down, at a level set by how long the part had been down, and their turn-on step reached VCM through the reference pairs
+     - moderate
+     - Tail nodes clamped in power-down (the pair sources to VSS, the nodes between the tail devices to VDD, no path for current). Clamped, the step is larger, so the VCM track is shielded from the CMFB output and each reset cell's VCM decoupling is doubled to 5 pF (the design notes, section 4.3). ``vcm_wakeup`` before the clamp (commit 6e5bacf): 6.47 mV at tt, 2.67 mV at ss_cold, 5.32 mV at ss_hot, 12.51 mV at ff_cold and 9.76 mV at ff_hot; after (commit e7a8088): 4.07, 4.41, 4.92, 3.88 and 8.79 mV. Power-down current at ff_hot 0.541 uA before and after
+     - row bias_startup, own row vcm_wakeup at every corner and crossing, row powerdown_current
+   * - The first integrator's own bench drove its node without the next stage's load, and read 126.9 kHz at ff_hot against 125 kHz
+     - moderate
+     - The bench loads the node with the next stage as the filter does: 116.9 kHz at ff_hot
+     - row unity_gain of ``signoff/thesk_integ_a.toml`` at tt, ss_cold and ff_hot
+   * - In the first integrator's hand-set track order ``rstb`` ran beside ``ib1``, gm1's tail gate line, so RST's edge pulled gm1's tail current 3.8 % low and ``bias_startup`` read 6.248 us at tt against 5 us (commit 6748802)
+     - serious
+     - A VDD track between the switched lines and the bias lines in both integrators: 1.864 us at tt (commit 6e5bacf)
+     - row bias_startup at every corner and crossing
+   * - In power-down only the weak PMOS switches tied the integrator nodes to VCM, and with their wells at VDD they barely conduct near 0.6 V: after the supply ramp the nodes rested 0.14 to 0.3 V high, and the first wake-up moved VCM by 12.51 mV at ff_cold (commit 6e5bacf)
+     - serious
+     - NMOS switches on PD hold the nodes at VCM in power-down and open at its release (the design notes, section 4.2): 4.40 mV at ff_cold
+     - own row vcm_wakeup, whose bench wakes the part straight after the supply ramp and again after a short power-down
+   * - The bias cell's current into a diode load reads 3.7491 uA at ff_hot against the 3.75 uA at which the gm cells' linear range and headroom are budgeted
+     - minor
+     - None. The limit is the budget, and the filter's rows at ff_hot (thd, function, cmfb) hold with it
+     - row bias_current of ``signoff/thesk_bias.toml`` at tt, ss_cold and ff_hot
+   * - With the three blocks drawn the CMFB phase margin at ff_cold is 54.2 deg, below the 60 deg design target inside the 45 deg limit (commit e7a8088)
+     - minor
+     - None; the limit holds with 9 deg to spare
+     - row cmfb_phase_margin at every corner and crossing
