@@ -41,8 +41,8 @@ rfb_n    vcm_src inbn 1k
 * ----------------------------------------------------------------------------
 * Nominal bias currents and the integrator
 * ----------------------------------------------------------------------------
-* The bias cell is not drawn, so the bench sinks its nominal 2.5 uA outputs
-* and the row judges the drawn block alone.
+* The bench sinks the bias cell's nominal 2.5 uA outputs, so that the row
+* judges this block alone; the bias cell has its own configuration.
 iib1     ib1 0 2.5u
 iib2     ib2 0 2.5u
 iibc     ibc 0 2.5u

@@ -50,8 +50,8 @@ rin3_bn  inn_src g3_inbn 1k
 * ----------------------------------------------------------------------------
 * Nominal bias currents and the integrators
 * ----------------------------------------------------------------------------
-* The bias cell is not drawn, so the bench sinks its nominal 2.5 uA outputs
-* and the row judges the drawn block alone.
+* The bench sinks the bias cell's nominal 2.5 uA outputs, so that the row
+* judges this block alone; the bias cell has its own configuration.
 iib1_4   g4_ib1   0 2.5u
 iib2_4   g4_ib2   0 2.5u
 iibc_4   g4_ibc   0 2.5u

@@ -985,6 +985,24 @@ proc block_devices {members} {
     return [list $devices [lsort -unique $ports]]
 }
 
+# Left edge, from X rightwards in 0.5 um steps, at which no spine of a block
+# (BOUNDS, SPINES) comes within 2.5 um of a spine placed above it (UPPER).
+proc clear_x {x bounds spines upper} {
+    set upper_xs [lmap spine $upper {lindex $spine 1}]
+    for {set attempt 0} {$attempt < 200} {incr attempt} {
+        set clear 1
+        foreach spine $spines {
+            set sx [expr {$x - [lindex $bounds 0] + [lindex $spine 1]}]
+            foreach ux $upper_xs {
+                if {abs($sx - $ux) < 2.5} {set clear 0}
+            }
+        }
+        if {$clear} {return $x}
+        set x [expr {$x + 0.5}]
+    }
+    error "no place clear of the spines above within 100 um"
+}
+
 # A block alone, with its ports labelled, for checking it apart; SPINES is a
 # dict of each built block's spines.
 proc write_block_alone {block spines} {

@@ -152,19 +152,8 @@ set upper_x1 [expr {$x + [lindex $gm_bounds(xgm3) 2] - [lindex $gm_bounds(xgm3) 
 # banks centred below, moved aside until no spine meets one from above
 set bank_width [expr {[lindex $bank_bounds 2] - [lindex $bank_bounds 0]}]
 set bank_height [expr {[lindex $bank_bounds 3] - [lindex $bank_bounds 1]}]
-set bank_x [expr {($upper_x1 - $bank_width) / 2.0}]
-set upper_xs [lmap spine $placed {lindex $spine 1}]
-for {set attempt 0} {$attempt < 200} {incr attempt} {
-    set clear 1
-    foreach spine $bank_spines {
-        set sx [expr {$bank_x - [lindex $bank_bounds 0] + [lindex $spine 1]}]
-        foreach ux $upper_xs {
-            if {abs($sx - $ux) < 2.5} {set clear 0}
-        }
-    }
-    if {$clear} break
-    set bank_x [expr {$bank_x + 0.5}]
-}
+set bank_x [clear_x [expr {($upper_x1 - $bank_width) / 2.0}] $bank_bounds \
+    $bank_spines $placed]
 set bank_y [expr {-$block_gap - $bank_height}]
 set transform [place_block integ_banks $bank_bounds $bank_x $bank_y 0]
 set lower [placed_spines $bank_spines $transform {}]
