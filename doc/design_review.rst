@@ -216,7 +216,7 @@ The first four rows are the findings of the design review's section on the drawn
      - model rows at the code that the ac bench finds, at every corner; the rest is pending key model-offset-limit
    * - The CMFB tail nodes floated in power-down, at a level set by how long the part had been down, and their turn-on step reached VCM through the reference pairs
      - moderate
-     - Tail nodes clamped in power-down (the pair sources to VSS, the nodes between the tail devices to VDD, no path for current). Clamped, the step is larger, so the VCM track is shielded from the CMFB output and each reset cell's VCM decoupling is doubled to 5 pF (the design notes, section 4.3). ``vcm_wakeup`` before the clamp (commit 6e5bacf): 6.47 mV at tt, 2.67 mV at ss_cold, 5.32 mV at ss_hot, 12.51 mV at ff_cold and 9.76 mV at ff_hot; after (commit e7a8088): 4.07, 4.41, 4.92, 3.88 and 8.79 mV. Power-down current at ff_hot 0.541 uA before and after
+     - Tail nodes clamped in power-down (the pair sources to VSS, the nodes between the tail devices to VDD, no path for current). Clamped, the step is larger, so the VCM track is shielded from the CMFB output and each reset cell's VCM decoupling is doubled to 5 pF (the design notes, section 4.3). ``vcm_wakeup`` before the clamp (commit 6e5bacf): 6.47 mV at tt, 2.67 mV at ss_cold, 5.32 mV at ss_hot, 12.51 mV at ff_cold and 9.76 mV at ff_hot; after (commit e7a8088): 4.07, 4.41, 4.92, 3.88 and 8.79 mV. Power-down current at ff_hot: 0.538 uA in the CI run of commit d50dfd4, before the second integrator and the bias were drawn, and 0.541 uA after the clamp (commit 4ad7a01)
      - row bias_startup, own row vcm_wakeup at every corner and crossing, row powerdown_current
    * - The first integrator's own bench drove its node without the next stage's load, and read 126.9 kHz at ff_hot against 125 kHz
      - moderate

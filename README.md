@@ -1,6 +1,6 @@
 # Thesk
 
-Thesk is a fully differential second-order gm-C low-pass filter for SKY130, the anti-alias stage of a bridge-sensor ADC channel. It has a 100 kHz Butterworth response with 0 dB passband gain, a 3-bit cutoff trim, power-down, and a wake-up sequencer that raises READY once the output has settled. The transconductors are sized from the per-device, per-source noise split of ngspice `.noise`.
+Thesk is a fully differential second-order gm-C low-pass filter for SKY130, the anti-alias stage of a bridge-sensor ADC channel. It has a 100 kHz Butterworth response with 0 dB passband gain, a 4-bit cutoff trim set at test, power-down, and a wake-up sequencer that raises READY once the output has settled. The transconductors are sized from the per-device, per-source noise split of ngspice `.noise`.
 
 The macro has the pins below.
 
@@ -12,7 +12,7 @@ The macro has the pins below.
 | VCM        | input     | 0.6 V reference, up to 10 kOhm source   | valid before PD is released                                   |
 | PD         | input     | CMOS, active high                       | asynchronous                                                  |
 | CLK        | input     | CMOS, 2 MHz                             | runs from PD release until READY                              |
-| TRIM[2:0]  | input     | CMOS, static                            | nominal code 3, set before PD is released                     |
+| TRIM[3:0]  | input     | CMOS, static                            | code found at test (6 at tt), set before PD is released       |
 | READY      | output    | CMOS                                    | rises on the 44th CLK edge after PD falls, falls with PD      |
 
 PD clears READY and closes the reset switches at once. After its release passes a two-stage synchroniser, the sequencer holds RST for 10 cycles while the bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles later, when the output is within 1 % for a 200 mV differential DC input.
@@ -21,7 +21,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the wake-up timing, t
 
 ## 1 Design
 
-Four transconductors and two integrators form a two-integrator loop. Each integrator node carries 20 pF a side at trim code 3.
+Four transconductors and two integrators form a two-integrator loop. Each integrator node carries 20 pF a side at trim code 6.
 
 ```
  INP/INN --> gm1 ----> V1 ----> gm4 ----> OUT ----> OUTP/OUTN
@@ -32,16 +32,22 @@ Four transconductors and two integrators form a two-integrator loop. Each integr
 
  V1 and OUT: capacitor bank per side, CMFB, reset switch
  constant-gm bias on res_high_po --> every gm cell and CMFB
- PD, CLK --> thesk_seq --> RST, READY       TRIM[2:0] --> capacitor banks
+ PD, CLK --> thesk_seq --> RST, READY       TRIM[3:0] --> capacitor banks
 ```
 
-<img src="doc/thesk_integ_a_layout.png" alt="Layout of thesk_integ_a" width="400" align="right">
+The analog core is drawn as three blocks, each by its own short Magic script in `layout/` that sources the shared procedures of `layout/common.tcl`, and every filter bench simulates all three extracted with their capacitances:
 
-The first integrator, `thesk_integ_a` (gm1, gm2, CMFB A, its two capacitor banks and its reset switch), is drawn by `layout/thesk_integ_a.tcl` in Magic and simulated extracted in every filter bench. Its layout is shown on the right: the two transconductors mirrored about the axis with the CMFB between them, and the capacitor banks below.
+| Block           | Content                                                        | Picture                                                   |
+|-----------------|----------------------------------------------------------------|-----------------------------------------------------------|
+| `thesk_integ_a` | gm1, gm2, CMFB A, two capacitor banks, reset switch            | [doc/thesk_integ_a_layout.png](doc/thesk_integ_a_layout.png) |
+| `thesk_integ_b` | gm4, the damping cell gm3, CMFB B, two capacitor banks, reset switch | [doc/thesk_integ_b_layout.png](doc/thesk_integ_b_layout.png) |
+| `thesk_bias`    | beta multiplier and its six outputs                            | [doc/thesk_bias_layout.png](doc/thesk_bias_layout.png)     |
 
-Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, `doc/failures.rst` section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+`thesk_core` (hand-written SPICE) joins them; only the nets that run between the blocks keep estimated wire loads there, because each block's extraction holds its own wiring. Section 4 gives the blocks' checks and areas.
 
-The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies and 2.5 pF of MIM decoupling on VCM. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 7.0 mV at wake-up (section 2).
+Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, design notes section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+
+The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. In power-down the CMFB's tail nodes are clamped, the pair sources to VSS and the nodes between the stacked tail devices to VDD, so they rest at one level however long the part was down. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies, and 5 pF of MIM decoupling on VCM spreads the CMFB tails' turn-on step. In power-down two NMOS switches on PD also hold the outputs at VCM, because the weak switches barely conduct near 0.6 V and the supply ramp would leave the nodes high. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most VCMMAX mV at wake-up (section 2).
 
 The leaf cells are listed below.
 
@@ -50,9 +56,11 @@ The leaf cells are listed below.
 | `thesk_gm`      | `cells/thesk_gm.sch`       | degenerated PMOS transconductor with cascoded loads            |
 | `thesk_gm_q`    | `cells/thesk_gm_q.sch`     | damping transconductor, 7/5 of `thesk_gm`                      |
 | `thesk_cmfb`    | `cells/thesk_cmfb.sch`     | differential-difference CMFB amplifier                         |
-| `thesk_capbank` | `cells/thesk_capbank.sch`  | fixed MIM plus 2, 4 and 8 pF switched units                    |
-| `thesk_reset`   | `cells/thesk_reset.sch`    | output short, weak switches to VCM, VCM decoupling             |
+| `thesk_capbank` | `cells/thesk_capbank.sch`  | fixed MIM plus 1, 2, 4 and 8 pF switched units                 |
+| `thesk_reset`   | `cells/thesk_reset.sch`    | output short, weak switches to VCM, hold on PD, VCM decoupling |
 | `thesk_bias`    | `cells/thesk_bias.sch`     | beta multiplier on res_high_po with continuous start-up        |
+
+Each leaf schematic is drawn as a circuit, inputs on the left, outputs on the right, VDD at the top and VSS at the bottom, with its devices joined by wires and labels only on ports and long nets. `make schematic-compare BEFORE=REV` netlists each leaf cell at revision REV and in the working tree and compares the two with `tools/netcompare.tcl`, sorted, with renamed internal nets mapped in `tests/cases/redraw/`, and fails on any difference; run at each redrawing commit against commit 8b81316, it found the five redrawn cells electrically the same (the commit messages hold its output). The CMFB and reset cells changed on purpose after that, so the same comparison now fails on them.
 
 The levels above them are hand-written SPICE in `spice/` (`thesk_integ_a`, `thesk_integ_b`, `thesk_core`), and the sequencer is `rtl/thesk_seq.sv`, run on VDD through d_cosim with Verilator behind kit buffer cells (`spice/thesk_seq_io.spice`).
 
