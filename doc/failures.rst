@@ -203,3 +203,13 @@ With the second integrator and the bias extracted, the ``startup`` bench at ff_c
 -----------------------------------------------
 
 The CMFB tail nodes are now clamped in power-down: two PMOS devices on pdb hold the nodes between the stacked tail devices at VDD, and two NMOS devices on pd pull the pair sources to VSS, which leaves no path for current in power-down. With them alone, and the hold switches of section 4.2 in place, the ``startup`` bench gave 12.69 mV for ``vcm_wakeup`` at ff_hot against 9.99 mV with the nodes floating, and 6.02 mV against 4.08 mV at tt. Runs of the same deck that wrote the node voltages show why: floating, the pair sources rest at 0.69 V (ff_hot) to 0.93 V (tt) and jump by 0.43 to 0.66 V from where the falling bias line leaves them when the tails conduct; clamped, they rest at 0 V and jump by 1.4 V, and the reference pairs couple that larger step into the pin. A second attempt moved the VCM track of each integrator away from the CMFB output track, which coupled 40 fF into VCM in each extraction, with a VDD track between them: 12.42 mV at ff_hot. The third attempt doubled the VCM decoupling of each reset cell to 5 pF (four 1.25 pF MIM units), which spreads the charge before it reaches the pin: 8.79 mV at ff_hot, 4.07 mV at tt, 3.88 mV at ff_cold, 4.41 mV at ss_cold and 4.92 mV at ss_hot in the same bench. The peak at ff_hot is now the slower rise of both integrator nodes while the CMFB output comes up, about 7.7 mV, on which the turn-on step still rides. The reset cell therefore still absorbs the tails' turn-on step, with twice the capacitance, and the nodes no longer rest at a level that depends on how long the part was powered down.
+
+4.4 Integrator bench without the next stage
+-------------------------------------------
+
+At code 6 the first integrator's own bench gave 126.9 kHz for ``unity_gain`` at ff_hot against a limit of 125 kHz. Its node was loaded only by the bench, while in the filter it also drives the input pair of gm4 and the wiring to it. The bench now loads the node with a second copy of the block whose outputs are held at the common mode, as the next integrator loads it, and gives 116.9 kHz at ff_hot.
+
+4.5 Empty block from a missing load
+-----------------------------------
+
+The first GDS of the second integrator held an empty top cell: its script drew the level after the blocks without loading the cell first, so Magic drew into the last block's cell and wrote the top level with nothing in it. Each level script now loads its cell before it places the blocks, and the Makefile removes the old GDS before Magic runs, so a script that stops early leaves no GDS behind.

@@ -141,9 +141,9 @@ The unity-gain frequency at tt is below 100 kHz because the drawn wiring adds ab
 
 ## 5 Verilog-A model
 
-`model/thesk.va` is the filter as its state equations: Gm1 to Gm4, the node capacitances C1 and C2 and conductances, an input offset, input-referred white and flicker noise, and PD holding both nodes at VCM. `make` compiles it with OpenVAF. The `model` bench sets every parameter from transistor runs at the corner and at the trim code that the ac bench finds. Each Gm and node conductance comes from both integrators on the real bias with their common-mode loops closed, the node capacitances are measured in place in the whole filter by current injection at V1 and OUT, and the offset and the noise densities at 1 kHz and 50 kHz come from the whole filter. The bench then compares the model's cutoff, Q, passband gain and integrated noise with the transistor filter's. The locked row model_cutoff holds the cutoff error to 5 %, and own rows hold Q to 5 %, gain to 0.1 dB and noise to 10 %. The per-corner figures are in section 8 of the datasheet.
+`model/thesk.va` is the filter as its state equations: Gm1 to Gm4, the node capacitances C1 and C2 and conductances, an input offset, input-referred white and flicker noise, and PD holding both nodes at VCM. `make` compiles it with OpenVAF. TRIM[3:0] is an input of the model, and C1 and C2 follow the code by the bank's unit step. The `model` bench sets every parameter from transistor runs at the corner and at the trim code that the ac bench finds. Each Gm and node conductance comes from both integrators on the real bias with their common-mode loops closed, the node capacitances are measured in place in the whole filter by current injection at V1 and OUT, and the offset and the noise densities at 1 kHz and 50 kHz come from the whole filter. The bench then compares the model's cutoff, Q, passband gain and integrated noise with the transistor filter's. The locked row model_cutoff holds the cutoff error to 5 %, and own rows hold Q to 5 %, gain to 0.1 dB and noise to 10 %. The per-corner figures are in section 8 of the datasheet.
 
-The planted fault `tests/faults/damping_unit_count.patch` builds the damping cell at the integrating unit count. In `signoff sim` of the ac and model benches at tt on a patched copy, the ac bench's Q rose from 0.7319 to 1.005, failing row q, and the model's own Q from 0.7275 to 1.000, because the model bench reads gm3 from the netlist it simulates. The planted fault `tests/faults/cmfb_sense_swapped.patch` swaps the CMFB's sense and reference inputs and fails rows cmfb_phase_margin and cmfb_loop_gain.
+The planted fault `tests/faults/damping_unit_count.patch` builds the damping cell at the integrating unit count. In `signoff sim` of the ac and model benches at tt on a patched copy of commit d50dfd4, before the fourth trim bit and the drawing of the second integrator, the ac bench's Q rose from 0.7319 to 1.005, failing row q, and the model's own Q from 0.7275 to 1.000, because the model bench reads gm3 from the netlist it simulates. The faults check of every CI run applies it again. The planted fault `tests/faults/cmfb_sense_swapped.patch` swaps the CMFB's sense and reference inputs and fails rows cmfb_phase_margin and cmfb_loop_gain.
 
 ## 6 Sequencer
 
@@ -171,7 +171,7 @@ make          # netlists, the d_cosim library, the model, the sequencer's gates,
 make check    # tcltest suite, signoff run on each configuration, then signoff/pending
 ```
 
-`make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the layout's PNG.
+`make crossings` runs the crossings and mismatch runs outside CI (about 30 minutes on 8 cores) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the three layout PNGs.
 
 `make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
 
