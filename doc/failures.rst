@@ -212,4 +212,4 @@ At code 6 the first integrator's own bench gave 126.9 kHz for ``unity_gain`` at 
 4.5 Empty block from a missing load
 -----------------------------------
 
-The first GDS of the second integrator held an empty top cell: its script drew the level after the blocks without loading the cell first, so Magic drew into the last block's cell and wrote the top level with nothing in it. Each level script now loads its cell before it places the blocks, and the Makefile removes the old GDS before Magic runs, so a script that stops early leaves no GDS behind.
+The first GDS of the second integrator held an empty top cell, because its script placed the blocks without first loading the top cell. Each level script now loads its cell before it places the blocks, and the Makefile removes the old GDS before Magic runs, so a script that stops early leaves no GDS behind.
