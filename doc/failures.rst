@@ -213,3 +213,8 @@ At code 6 the first integrator's own bench gave 126.9 kHz for ``unity_gain`` at 
 -----------------------------------
 
 The first GDS of the second integrator held an empty top cell, because its script placed the blocks without first loading the top cell. Each level script now loads its cell before it places the blocks, and the Makefile removes the old GDS before Magic runs, so a script that stops early leaves no GDS behind.
+
+4.6 Wiring across the degeneration raised the stopband
+------------------------------------------------------
+
+The crossings run gave -74.79 dB for ``stopband`` at ss_cold, against a limit of -75 dB, and the ``ac`` bench at ss_cold gave the same; on the schematic it gives -80.13 dB. The response is highest at 10 MHz, where it still falls, so it is no flat floor but the filter's roll-off, lifted by about 5 dB. Copies of the bench's deck with capacitors of the extraction removed found the cause: without the capacitors between inputs and outputs it stayed at -74.75 dB, without the 230 fF between the two source nodes of the four transconductors it fell to -77.87 dB, and without every capacitor on those source nodes to -80.01 dB, the schematic's figure. The shared procedures ordered the tracks of every channel and the spines of a block by net name, so ``src_n`` and ``src_p`` ran side by side wherever both ran, and that capacitance bridges the degeneration at high frequency. A block script may now rank nets, and the integrators give the two source nodes the first and the last track of every channel and the outermost spines. The ``ac`` bench then gives -76.67 dB at ss_cold, -78.45 dB at ss_hot and -78.82 dB at tt.

@@ -648,7 +648,22 @@ proc row_nets {elements devices side kind} {
             }
         }
     }
-    return [lsort -unique $nets]
+    return [net_sort $nets]
+}
+
+# Nets in name order, except that a block script may rank some of them in
+# ::net_rank (net, then an integer): lower ranks first, unranked nets at 0.
+# The rank orders the tracks of every channel and the spines of a block.
+proc net_sort {nets} {
+    set ranked {}
+    foreach net [lsort -unique $nets] {
+        set rank 0
+        if {[info exists ::net_rank] && [dict exists $::net_rank $net]} {
+            set rank [dict get $::net_rank $net]
+        }
+        lappend ranked [list $rank $net]
+    }
+    return [lmap item [lsort -integer -index 0 $ranked] {lindex $item 1}]
 }
 
 # metal 2 around a via2 reaches 0.09 past it along the stub
@@ -788,7 +803,7 @@ proc build_block {cell rows devices ports port_side} {
         dict incr track_count [lindex $key 2]
     }
     set spine_nets {}
-    foreach net [lsort [dict keys $track_count]] {
+    foreach net [net_sort [dict keys $track_count]] {
         if {[dict get $track_count $net] > 1 || [lsearch $ports $net] >= 0} {
             lappend spine_nets $net
         }

@@ -48,6 +48,11 @@ set bank_switches {tap p.XMN0 p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 n.XMN0 t
 # Blocks
 # ----------------------------------------------------------------------------
 
+# The two source nodes of each pair take the first and the last track of
+# every channel and the outermost spines of the block, so that no wiring
+# runs beside both and bridges the degeneration between them.
+set net_rank {src_p -1 src_n 1}
+
 read_top thesk_integ_a
 
 # transconductor, drawn once in its own nets and placed twice

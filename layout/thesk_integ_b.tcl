@@ -58,6 +58,11 @@ set bank_switches [concat tap [lmap bit $bank_bits {string cat p. $bit}] \
 # Blocks
 # ----------------------------------------------------------------------------
 
+# The two source nodes of each pair take the first and the last track of
+# every channel and the outermost spines of the block, so that no wiring
+# runs beside both and bridges the degeneration between them.
+set net_rank {src_p -1 src_n 1}
+
 read_top thesk_integ_b
 
 # transconductors in their own nets, without their degeneration; the source
