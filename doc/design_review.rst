@@ -204,7 +204,7 @@ The first four rows are the findings of the design review's section on the drawn
      - Covered by
    * - The first integrator's port tracks ran in ``.subckt`` order, so INN ran beside the feedback input tied to OUTN, and the response flattened in the stopband: the largest response from 10 to 100 MHz at tt was -61.02 dB in the ac bench swept to 100 MHz, before the reorder (commit 1db1b0b)
      - serious
-     - Port tracks in a hand-set order: no filter input beside an output or a feedback input, each input pair between VSS tracks, the P and N tracks of a pair with the same neighbours; the same in the second integrator. After it the same bench gave -80.02 dB at tt with only the first integrator drawn (commit bd7f2aa), and -77.04 dB with all three blocks drawn (commit e7a8088)
+     - Port tracks in a hand-set order: no filter input beside an output or a feedback input, each input pair between VSS tracks, the P and N tracks of a pair with the same neighbours; the same in the second integrator. After it the same bench gave -80.02 dB at tt with only the first integrator drawn (commit bd7f2aa), -77.04 dB with all three blocks drawn (commit e7a8088), and -78.82 dB once the source tracks of the transconductors moved apart (commit 6207e67, case below)
      - own row stopband (at most -75 dB) at every corner and at every crossing of ``make crossings``
    * - The drawn wiring used up the 3-bit trim: the search found code 2 at tt and code 0 on the ss process, where code 3 gave 71 kHz at 27 C
      - serious
@@ -230,6 +230,10 @@ The first four rows are the findings of the design review's section on the drawn
      - serious
      - NMOS switches on PD hold the nodes at VCM in power-down and open at its release (the design notes, section 4.2): 4.40 mV at ff_cold
      - own row vcm_wakeup, whose bench wakes the part straight after the supply ramp and again after a short power-down
+   * - The shared procedures laid the tracks and spines of a block in name order, so the two source nodes of every transconductor ran side by side and 230 fF in all bridged the degenerations: the stopband at ss_cold read -74.79 dB against -75 dB extracted and -80.13 dB on the schematic (commit 4ad7a01)
+     - serious
+     - A block script ranks nets; the integrators give the source nodes the outer tracks of every channel and the outer spines (the design notes, section 4.6): -76.67 dB at ss_cold (commit 6207e67)
+     - own row stopband at every corner and crossing
    * - The bias cell's current into a diode load reads 3.7491 uA at ff_hot against the 3.75 uA at which the gm cells' linear range and headroom are budgeted
      - minor
      - None. The limit is the budget, and the filter's rows at ff_hot (thd, function, cmfb) hold with it
