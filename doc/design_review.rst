@@ -230,7 +230,7 @@ The first four rows are the findings of the design review's section on the drawn
      - serious
      - NMOS switches on PD hold the nodes at VCM in power-down and open at its release (the design notes, section 4.2): 4.40 mV at ff_cold
      - own row vcm_wakeup, whose bench wakes the part straight after the supply ramp and again after a short power-down
-   * - The shared procedures laid the tracks and spines of a block in name order, so the two source nodes of every transconductor ran side by side and 230 fF in all bridged the degenerations: the stopband at ss_cold read -74.79 dB against -75 dB extracted and -80.13 dB on the schematic (commit 4ad7a01)
+   * - The shared procedures laid the tracks and spines of a block in name order, so the two source nodes of every transconductor ran side by side and 230 fF in all bridged the degenerations: the stopband at ss_cold read -74.79 dB against -75 dB extracted and -80.13 dB on the schematic (commit e7a8088)
      - serious
      - A block script ranks nets; the integrators give the source nodes the outer tracks of every channel and the outer spines (the design notes, section 4.6): -76.67 dB at ss_cold (commit 6207e67)
      - own row stopband at every corner and crossing
