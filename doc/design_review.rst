@@ -234,11 +234,15 @@ The first four rows are the findings of the design review's section on the drawn
      - serious
      - A block script ranks nets; the integrators give the source nodes the outer tracks of every channel and the outer spines (the design notes, section 4.6): -76.67 dB at ss_cold (commit 6207e67)
      - own row stopband at every corner and crossing
-   * - The bias cell's current into a diode load reads 3.7491 uA at ff_hot against the 3.75 uA at which the gm cells' linear range and headroom are budgeted
+   * - The bias cell's current into a diode load reads 3.749 uA at ff_hot and 1.78 uA at ss_cold against the 3.75 uA and 1.775 uA at which the gm cells' linear range and headroom are budgeted (configuration runs in the CI run of commit 2814220)
      - minor
-     - None. The limit is the budget, and the filter's rows at ff_hot (thd, function, cmfb) hold with it
+     - None. The limits are the budget, and the filter's rows at both corners (thd, function, cmfb) hold with it
      - row bias_current of ``signoff/thesk_bias.toml`` at tt, ss_cold and ff_hot
    * - With the three blocks drawn the CMFB phase margin at ff_cold is 54.2 deg, below the 60 deg design target inside the 45 deg limit (commit e7a8088)
      - minor
      - None; the limit holds with 9 deg to spare
      - row cmfb_phase_margin at every corner and crossing
+   * - With the second integrator and the bias drawn, Q reads 0.756 to 0.772 at the five corners, 7 to 9 % above the Butterworth 0.707, where it read 0.728 to 0.740 with only the first integrator drawn (CI runs of commits 2814220 and d50dfd4); its cause is not yet traced
+     - minor
+     - None in this step; the q row's 15 % window holds at every corner and crossing (at most 0.7728)
+     - row q at every corner and crossing, row gm_ratio of ``signoff/thesk_integ_b.toml``
