@@ -45,9 +45,9 @@ The analog core is drawn as three blocks, each by its own short Magic script in 
 
 `thesk_core` (hand-written SPICE) joins them; only the nets that run between the blocks keep estimated wire loads there, because each block's extraction holds its own wiring. Section 4 gives the blocks' checks and areas.
 
-Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, design notes section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so Q is 0.71 by construction.
+Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, design notes section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so the cells set Q at 0.71; the drawn filter's Q is in section 2.
 
-The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. In power-down the CMFB's tail nodes are clamped, the pair sources to VSS and the nodes between the stacked tail devices to VDD, so they rest at one level however long the part was down. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies, and 5 pF of MIM decoupling on VCM spreads the CMFB tails' turn-on step. In power-down two NMOS switches on PD also hold the outputs at VCM, because the weak switches barely conduct near 0.6 V and the supply ramp would leave the nodes high. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 8.76 mV at wake-up at the five corners (section 2) and by 9.19 mV at the worst crossing.
+The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. In power-down the CMFB's tail nodes are clamped, the pair sources to VSS and the nodes between the stacked tail devices to VDD, so they rest at one level however long the part was down. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies, and 5 pF of MIM decoupling on VCM in each reset cell spreads the CMFB tails' turn-on step. In power-down two NMOS switches on PD also hold the outputs at VCM, because the weak switches barely conduct near 0.6 V and the supply ramp would leave the nodes high. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 8.76 mV at wake-up at the five corners (section 2) and by 9.19 mV at the worst crossing.
 
 The leaf cells are listed below.
 
