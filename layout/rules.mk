@@ -19,7 +19,7 @@ layout: $(LAYOUT_GDS)
 # ----------------------------------------------------------------------------
 # Magic keeps running after a Tcl error in a batch script, so the GDS is
 # removed first and its presence is the test of success.
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/common.tcl layout/rules.mk $(NETLISTS)
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/common.tcl layout/integ_center.tcl layout/rules.mk $(NETLISTS)
 	@mkdir -p $(LAYOUT_BUILD)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \

@@ -28,18 +28,8 @@ set gm_rows {
     {tap bars:XRLP1,XRLN1,XRLN2,XRLP2 tap}
 }
 
-set center_rows {
-    {tap dummy:c.XMTPA c.XMTPA c.XMTNA c.XMB1 dummy:c.XMTPA tap}
-    {tap dummy:c.XMTPB c.XMTPB c.XMTNB c.XMB2 dummy:c.XMTPB c.XMPUP c.XMPU c.XMPUN tap}
-    {tap dummy:c.XMSP c.XMSP c.XMRP c.XMRN c.XMSN c.XMSN c.XMRN c.XMRP c.XMSP
-     dummy:c.XMSP tap}
-    {tap r.XMP2 r.XMDP2 r.XMP1 r.XMDP3 r.XMP3 tap}
-    {tap dummy:c.XMDSA c.XMDSA c.XMDOA c.XMDOA c.XMDSA dummy:c.XMDSA tap}
-    {tap c.XMPDP c.XMPD c.XMPDN r.XMNH2 r.XMN1 r.XMNH3 tap}
-    {tap bars:c.XRDS1,c.XRDO1,c.XRDO2,c.XRDS2 tap}
-    {tap r.XCDEC1 r.XCDEC2 tap}
-    {tap r.XCDEC3 r.XCDEC4 tap}
-}
+# the CMFB (c.) and the reset switch (r.) between the transconductors
+source [file join $::root layout integ_center.tcl]
 
 # the bank rows are dealt from the netlist, P N N P
 set bank_switches {tap p.XMN0 p.XMN1 p.XMN2 p.XMN3 n.XMN3 n.XMN2 n.XMN1 n.XMN0 tap}
