@@ -15,19 +15,10 @@ set deck "* unity-gain frequency of gm1 into its node at code $code
 .include [tb::env SIGNOFF_NETLIST]
 
 * ----------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and a differential input on gm1, 1 kOhm a side
 * ----------------------------------------------------------------------------
-vdd      vdd     0 {vdd}
-vddio    vddio   0 {vdd}
-vcmref   vcm_src 0 0.6
-rvcm     vcm_src vcm 10k
-
-* ----------------------------------------------------------------------------
-* Differential input on gm1, 1 kOhm a side
-* ----------------------------------------------------------------------------
-vin_dm   in_dm   0 dc 0 ac 1
-ein_p    inp_src vcm_src in_dm 0  0.5
-ein_n    inn_src vcm_src in_dm 0 -0.5
+[tb::supplies]
+[tb::input_source]
 rin_p    inp_src inap 1k
 rin_n    inn_src inan 1k
 rfb_p    vcm_src inbp 1k
@@ -43,22 +34,14 @@ rfb_n    vcm_src inbn 1k
 * ----------------------------------------------------------------------------
 * The bench sinks the bias cell's nominal 2.5 uA outputs, so that the row
 * judges this block alone; the bias cell has its own configuration.
-iib1     ib1 0 2.5u
-iib2     ib2 0 2.5u
-iibc     ibc 0 2.5u
-xdut     vdd 0 inap inan inbp inbn outp outn vcm cm cm
-+        ib1 ib2 ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_a
+[tb::integrator_on_sinks dut thesk_integ_a {vdd 0 inap inan inbp inbn outp outn vcm cm cm}]
 
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
 * gm4 is the same cell as gm1, so a second copy of the block, its outputs
 * held at the common mode, loads the node as the next integrator does.
-iibn1    ibn1 0 2.5u
-iibn2    ibn2 0 2.5u
-iibnc    ibnc 0 2.5u
-xnext    vdd 0 outp outn vcm_src vcm_src nextp nextn vcm nextcm nextcm
-+        ibn1 ibn2 ibnc pd pdb rst rstb [tb::trim_pins] thesk_integ_a
+[tb::integrator_on_sinks next thesk_integ_a {vdd 0 outp outn vcm_src vcm_src nextp nextn vcm nextcm nextcm}]
 vnextp   nextp vcm_src 0
 vnextn   nextn vcm_src 0
 

@@ -16,19 +16,10 @@ set deck "* unity-gain frequencies of gm4 and gm3 into their node at code $code
 .include [tb::env SIGNOFF_NETLIST]
 
 * ----------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and a differential input, 1 kOhm a side
 * ----------------------------------------------------------------------------
-vdd      vdd     0 {vdd}
-vddio    vddio   0 {vdd}
-vcmref   vcm_src 0 0.6
-rvcm     vcm_src vcm 10k
-
-* ----------------------------------------------------------------------------
-* Differential input, 1 kOhm a side
-* ----------------------------------------------------------------------------
-vin_dm   in_dm   0 dc 0 ac 1
-ein_p    inp_src vcm_src in_dm 0  0.5
-ein_n    inn_src vcm_src in_dm 0 -0.5
+[tb::supplies]
+[tb::input_source]
 
 * gm4 driven
 rin4_ap  inp_src g4_inap 1k
@@ -52,16 +43,8 @@ rin3_bn  inn_src g3_inbn 1k
 * ----------------------------------------------------------------------------
 * The bench sinks the bias cell's nominal 2.5 uA outputs, so that the row
 * judges this block alone; the bias cell has its own configuration.
-iib1_4   g4_ib1   0 2.5u
-iib2_4   g4_ib2   0 2.5u
-iibc_4   g4_ibc   0 2.5u
-xdut4    vdd 0 g4_inap g4_inan g4_inbp g4_inbn g4_outp g4_outn vcm g4_cm g4_cm
-+        g4_ib1 g4_ib2 g4_ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_b
-iib1_3   g3_ib1   0 2.5u
-iib2_3   g3_ib2   0 2.5u
-iibc_3   g3_ibc   0 2.5u
-xdut3    vdd 0 g3_inap g3_inan g3_inbp g3_inbn g3_outp g3_outn vcm g3_cm g3_cm
-+        g3_ib1 g3_ib2 g3_ibc pd pdb rst rstb [tb::trim_pins] thesk_integ_b
+[tb::integrator_on_sinks dut4 thesk_integ_b {vdd 0 g4_inap g4_inan g4_inbp g4_inbn g4_outp g4_outn vcm g4_cm g4_cm}]
+[tb::integrator_on_sinks dut3 thesk_integ_b {vdd 0 g3_inap g3_inan g3_inbp g3_inbn g3_outp g3_outn vcm g3_cm g3_cm}]
 
 .control
 ac dec 100 1k 10meg

@@ -40,10 +40,7 @@ set deck "* gm cells and output conductance at code $code
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
-vdd      vdd     0 {vdd}
-vddio    vddio   0 {vdd}
-vcmref   vcm_src 0 0.6
-rvcm     vcm_src vcm 10k
+[tb::supplies]
 
 * ----------------------------------------------------------------------------
 * Trim code and control through kit cells
@@ -133,32 +130,25 @@ if {![regsub "$pins thesk_core\n" $fixture "$pins v1p v1n thesk_core_probe\n" fi
     error "the fixture has no thesk_core instance to replace"
 }
 
-# Node impedances from an injection at V1 and one at OUT, with the trim
-# code optionally moved first
+# Node impedances from an injection at V1 (node 1) and one at OUT (node 2),
+# with the trim code optionally moved first
 proc node_control {{code ""} {suffix ""}} {
     global f_node
     set text ""
     if {$code ne ""} {
         append text "alter vin_dm acmag=0\n[tb::code_alters $code]"
     }
-    append text "alter iinj1 acmag=1u
+    foreach node {1 2} {
+        append text "alter iinj$node acmag=1u
 ac lin 1 $f_node $f_node
-let z11_re$suffix = real(v(v1p) - v(v1n)) / 2u
-let z11_im$suffix = imag(v(v1p) - v(v1n)) / 2u
-let z21_re$suffix = real(v(outp) - v(outn)) / 2u
-let z21_im$suffix = imag(v(outp) - v(outn)) / 2u
-print z11_re$suffix z11_im$suffix z21_re$suffix z21_im$suffix
-
-alter iinj1 acmag=0
-alter iinj2 acmag=1u
-ac lin 1 $f_node $f_node
-let z12_re$suffix = real(v(v1p) - v(v1n)) / 2u
-let z12_im$suffix = imag(v(v1p) - v(v1n)) / 2u
-let z22_re$suffix = real(v(outp) - v(outn)) / 2u
-let z22_im$suffix = imag(v(outp) - v(outn)) / 2u
-print z12_re$suffix z12_im$suffix z22_re$suffix z22_im$suffix
-alter iinj2 acmag=0
+let z1${node}_re$suffix = real(v(v1p) - v(v1n)) / 2u
+let z1${node}_im$suffix = imag(v(v1p) - v(v1n)) / 2u
+let z2${node}_re$suffix = real(v(outp) - v(outn)) / 2u
+let z2${node}_im$suffix = imag(v(outp) - v(outn)) / 2u
+print z1${node}_re$suffix z1${node}_im$suffix z2${node}_re$suffix z2${node}_im$suffix
+alter iinj$node acmag=0
 "
+    }
     return $text
 }
 

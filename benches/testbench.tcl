@@ -89,6 +89,34 @@ xinv_rst rst_src 0 0 vddio vddio rstb sky130_fd_sc_hd__inv_2
 xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2"
 }
 
+# Core and bench-driver supplies, and the vcm pin behind 10 kOhm from vcm_src
+proc tb::supplies {{supply {{vdd}}} {io {{vdd}}}} {
+    return "vdd      vdd     0 $supply
+vddio    vddio   0 $io
+vcmref   vcm_src 0 0.6
+rvcm     vcm_src vcm 10k"
+}
+
+# The differential source in_dm, which drives inp_src and inn_src about
+# vcm_src
+proc tb::input_source {{value {dc 0 ac 1}}} {
+    return "vin_dm   in_dm   0 $value
+ein_p    inp_src vcm_src in_dm 0  0.5
+ein_n    inn_src vcm_src in_dm 0 -0.5"
+}
+
+# Instance x$NAME of an integrator block CELL whose three bias inputs sink
+# the bias cell's nominal 2.5 uA, so that a row judges the block apart from
+# the bias cell; NETS are its nets from inap to cmc
+proc tb::integrator_on_sinks {name cell nets} {
+    set text ""
+    foreach line {ib1 ib2 ibc} {
+        append text [format "%-8s %-8s 0 2.5u\n" i${name}_$line ${name}_$line]
+    }
+    append text "x$name $nets\n+ ${name}_ib1 ${name}_ib2 ${name}_ibc pd pdb rst rstb [trim_pins] $cell"
+    return $text
+}
+
 # The fixture around thesk_core. Options:
 #   -code N        trim code (default 6)
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")
@@ -107,17 +135,12 @@ proc tb::fixture {args} {
 * ----------------------------------------------------------------------------
 * The bench drivers run from their own supply, so that vdd carries only the
 * macro's current.
-vdd      vdd     0 $opt(-supply)
-vddio    vddio   0 $opt(-io)
-vcmref   vcm_src 0 0.6
-rvcm     vcm_src vcm 10k
+[supplies $opt(-supply) $opt(-io)]
 
 * ----------------------------------------------------------------------------
 * Differential input, 1 kOhm a side
 * ----------------------------------------------------------------------------
-vin_dm   in_dm   0 $opt(-input)
-ein_p    inp_src vcm_src in_dm 0  0.5
-ein_n    inn_src vcm_src in_dm 0 -0.5
+[input_source $opt(-input)]
 rin_p    inp_src inp 1k
 rin_n    inn_src inn 1k
 
