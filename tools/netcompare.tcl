@@ -233,18 +233,26 @@ proc netcompare::apply_map {netlist map} {
 # Comparison
 # ----------------------------------------------------------------------------
 
-proc netcompare::compare_devices {scope before after} {
+# The keys of two dicts in dictionary order: those in one of them only are
+# differences, named after LABEL, and the rest are returned as common
+proc netcompare::pair_keys {label before after} {
     set differences {}
-    set names [lsort -dictionary -unique [concat [dict keys $before] [dict keys $after]]]
+    set common {}
+    foreach key [lsort -dictionary -unique [concat [dict keys $before] [dict keys $after]]] {
+        if {![dict exists $after $key]} {
+            lappend differences "$label $key is missing"
+        } elseif {![dict exists $before $key]} {
+            lappend differences "$label $key is extra"
+        } else {
+            lappend common $key
+        }
+    }
+    return [list $differences $common]
+}
+
+proc netcompare::compare_devices {scope before after} {
+    lassign [pair_keys "$scope: device" $before $after] differences names
     foreach name $names {
-        if {![dict exists $after $name]} {
-            lappend differences "$scope: device $name is missing"
-            continue
-        }
-        if {![dict exists $before $name]} {
-            lappend differences "$scope: device $name is extra"
-            continue
-        }
         set old [dict get $before $name]
         set new [dict get $after $name]
         set old_nets [dict get $old nets]
@@ -299,17 +307,9 @@ proc netcompare::compare_other {scope before after} {
 }
 
 proc netcompare::compare {before after} {
-    set differences {}
-    foreach scope [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+    lassign [pair_keys subcircuit $before $after] differences scopes
+    foreach scope $scopes {
         set label [expr {$scope eq "" ? "top level" : $scope}]
-        if {![dict exists $after $scope]} {
-            lappend differences "subcircuit $scope is missing"
-            continue
-        }
-        if {![dict exists $before $scope]} {
-            lappend differences "subcircuit $scope is extra"
-            continue
-        }
         set old [dict get $before $scope]
         set new [dict get $after $scope]
         if {[dict get $old ports] ne [dict get $new ports]} {
