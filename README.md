@@ -60,7 +60,7 @@ The leaf cells are listed below.
 | `thesk_reset`   | `cells/thesk_reset.sch`    | output short, weak switches to VCM, hold on PD, VCM decoupling |
 | `thesk_bias`    | `cells/thesk_bias.sch`     | beta multiplier on res_high_po with continuous start-up        |
 
-Each leaf schematic is drawn as a circuit, inputs on the left, outputs on the right, VDD at the top and VSS at the bottom, with its devices joined by wires and labels only on ports and long nets. `make schematic-compare BEFORE=REV` netlists each leaf cell at revision REV and in the working tree and compares the two with `tools/netcompare.tcl`, sorted, with renamed internal nets mapped in `tests/cases/redraw/`, and fails on any difference; run at each redrawing commit against commit 8b81316, it found the five redrawn cells electrically the same (the commit messages hold its output). The CMFB and reset cells changed on purpose after that, so the same comparison now fails on them.
+Each leaf schematic is drawn as a circuit, inputs on the left, outputs on the right, VDD at the top and VSS at the bottom, with its devices joined by wires and labels only on ports and long nets. `make schematic-compare BEFORE=REV` netlists each leaf cell at revision REV and in the working tree and compares the two with `tools/netcompare.tcl`, sorted, with renamed internal nets mapped in `tests/cases/redraw/`, and fails on any difference; run at each redrawing commit against commit 8b81316, it found the five redrawn cells electrically the same (the commit messages hold its output). The capacitor bank (its fourth bit), the CMFB and the reset cell changed on purpose after that, so the same comparison now fails on those three.
 
 The levels above them are hand-written SPICE in `spice/` (`thesk_integ_a`, `thesk_integ_b`, `thesk_core`), and the sequencer is `rtl/thesk_seq.sv`, run on VDD through d_cosim with Verilator behind kit buffer cells (`spice/thesk_seq_io.spice`).
 
