@@ -1000,6 +1000,20 @@ proc block_devices {members} {
     return [list $devices [lsort -unique $ports]]
 }
 
+# Both capacitor banks of an integrator (xcapp and xcapn) as the block
+# integ_banks, their P and N units interleaved, over the row of their
+# switches SWITCH_ROW, with spines for every port but outp and outn, as
+# both integrators drew them. Returns the block's bounds and spines.
+proc build_banks {switch_row} {
+    lassign [block_devices {xcapp p. xcapn n.}] devices ports
+    set plan [concat [bank_rows $devices] [list $switch_row]]
+    set spine_ports {}
+    foreach net $ports {
+        if {$net ni {outp outn}} {lappend spine_ports $net}
+    }
+    return [build_block integ_banks $plan $devices $spine_ports top]
+}
+
 # Left edge, from X rightwards in 0.5 um steps, at which no spine of a block
 # (BOUNDS, SPINES) comes within 2.5 um of a spine placed above it (UPPER).
 proc clear_x {x bounds spines upper} {

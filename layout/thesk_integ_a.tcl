@@ -58,14 +58,7 @@ lassign [build_block integ_center $center_rows $center_devices $center_ports bot
     center_bounds center_spines
 
 # both capacitor banks, interleaved
-lassign [block_devices {xcapp p. xcapn n.}] bank_devices bank_ports
-set bank_plan [concat [bank_rows $bank_devices] [list $bank_switches]]
-set bank_spine_ports {}
-foreach net $bank_ports {
-    if {$net ni {outp outn}} {lappend bank_spine_ports $net}
-}
-lassign [build_block integ_banks $bank_plan $bank_devices $bank_spine_ports top] \
-    bank_bounds bank_spines
+lassign [build_banks $bank_switches] bank_bounds bank_spines
 
 if {[info exists ::env(LAYOUT_BLOCK)]} {
     write_block_alone $::env(LAYOUT_BLOCK) [dict create $gm_cell $gm_spines \
