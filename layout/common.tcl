@@ -1014,6 +1014,17 @@ proc build_banks {switch_row} {
     return [build_block integ_banks $plan $devices $spine_ports top]
 }
 
+# The banks block (BOUNDS, SPINES) placed below an upper row that ends at
+# UPPER_X1, centred under it and moved right until clear of the spines
+# placed above (PLACED). Returns the banks' right edge and placed spines.
+proc place_banks {bounds spines upper_x1 placed} {
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    set x [clear_x [expr {($upper_x1 - $width) / 2.0}] $bounds $spines $placed]
+    set transform [place_block integ_banks $bounds $x [expr {-$::block_gap - $height}] 0]
+    return [list [expr {$x + $width}] [placed_spines $spines $transform {}]]
+}
+
 # Left edge, from X rightwards in 0.5 um steps, at which no spine of a block
 # (BOUNDS, SPINES) comes within 2.5 um of a spine placed above it (UPPER).
 proc clear_x {x bounds spines upper} {

@@ -102,16 +102,10 @@ lappend placed {*}[placed_spines $gm_spines $transform [instance_map $by_name(xg
 set upper_x1 [expr {$x + [lindex $gm_bounds 2] - [lindex $gm_bounds 0]}]
 
 # banks centred below, moved aside until no spine meets one from above
-set bank_width [expr {[lindex $bank_bounds 2] - [lindex $bank_bounds 0]}]
-set bank_height [expr {[lindex $bank_bounds 3] - [lindex $bank_bounds 1]}]
-set bank_x [clear_x [expr {($upper_x1 - $bank_width) / 2.0}] $bank_bounds \
-    $bank_spines $placed]
-set bank_y [expr {-$block_gap - $bank_height}]
-set transform [place_block integ_banks $bank_bounds $bank_x $bank_y 0]
-set lower [placed_spines $bank_spines $transform {}]
+lassign [place_banks $bank_bounds $bank_spines $upper_x1 $placed] bank_x1 lower
 
 # port tracks, each spine reaching down or up to its own
 draw_port_tracks $track_y [concat $placed $lower] -4.0 \
-    [expr {max($upper_x1, $bank_x + $bank_width) + 4.0}]
+    [expr {max($upper_x1, $bank_x1) + 4.0}]
 
 write_layout thesk_integ_a

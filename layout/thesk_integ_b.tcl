@@ -138,13 +138,7 @@ lappend placed {*}[placed_spines [dict get $gm_spines $gm_block(xgm3)] $transfor
 set upper_x1 [expr {$x + [lindex $gm_bounds(xgm3) 2] - [lindex $gm_bounds(xgm3) 0]}]
 
 # banks centred below, moved aside until no spine meets one from above
-set bank_width [expr {[lindex $bank_bounds 2] - [lindex $bank_bounds 0]}]
-set bank_height [expr {[lindex $bank_bounds 3] - [lindex $bank_bounds 1]}]
-set bank_x [clear_x [expr {($upper_x1 - $bank_width) / 2.0}] $bank_bounds \
-    $bank_spines $placed]
-set bank_y [expr {-$block_gap - $bank_height}]
-set transform [place_block integ_banks $bank_bounds $bank_x $bank_y 0]
-set lower [placed_spines $bank_spines $transform {}]
+lassign [place_banks $bank_bounds $bank_spines $upper_x1 $placed] bank_x1 lower
 
 # source links, then port tracks, each spine reaching down or up to its own
 set port_spines {}
@@ -158,6 +152,6 @@ foreach spine [concat $placed $lower] {
 }
 draw_link_tracks $link_y $link_spines
 draw_port_tracks $track_y $port_spines -4.0 \
-    [expr {max($upper_x1, $bank_x + $bank_width) + 4.0}]
+    [expr {max($upper_x1, $bank_x1) + 4.0}]
 
 write_layout thesk_integ_b
