@@ -118,7 +118,7 @@ proc tb::integrator_on_sinks {name cell nets} {
 }
 
 # The fixture around thesk_core. Options:
-#   -code N        trim code (default 6)
+#   -code N        trim code (default code_nominal, 6)
 #   -input SPEC    value of the differential input source (default "dc 0 ac 1")
 #   -pd SPEC       PD source value (default: low)
 #   -rst SPEC      RST source value (default: low); "sequencer" lets the
@@ -127,7 +127,9 @@ proc tb::integrator_on_sinks {name cell nets} {
 #   -supply SPEC   core supply value (default {vdd})
 #   -io SPEC       bench driver supply value (default {vdd})
 proc tb::fixture {args} {
-    array set opt {-code 6 -input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
+    variable code_nominal
+    array set opt {-input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
+    set opt(-code) $code_nominal
     array set opt $args
     set text "
 * ----------------------------------------------------------------------------
