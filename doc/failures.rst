@@ -192,22 +192,22 @@ With the drawn integrator in the filter, every run of the start-up deck gave no 
 4.1 RST's edge reached the first transconductor's tail
 ------------------------------------------------------
 
-With the second integrator and the bias extracted as well, the ``startup`` bench at tt gave 6.248 us for ``bias_startup`` against a limit of 5 us, from gm1's two tails only, in both wake-ups. A run of the same deck that wrote gm1's tail current showed it within 0.03 % of final by 5.5 us after the release and then 3.8 % low when RST fell, back within 1 % 0.25 us later. In the first integrator's port channel the hand-set track order of section 1 laid ``rstb`` beside ``ib1``, the gate line of gm1's tail mirror, so RST's edge coupled into the tail. VDD now runs between the switched lines and the bias lines in both integrators, and the same bench gives 1.864 us at tt.
+With the second integrator and the bias extracted as well, ``signoff sim`` of the ``startup`` bench at tt on commit 6748802 gave 6.248 us for ``bias_startup`` against a limit of 5 us, from gm1's two tails only, in both wake-ups. A run of the same deck that wrote gm1's tail current showed it within 0.03 % of final by 5.5 us after the release and then 3.8 % low when RST fell, back within 1 % 0.25 us later. In the first integrator's port channel the hand-set track order of section 1 laid ``rstb`` beside ``ib1``, the gate line of gm1's tail mirror, so RST's edge coupled into the tail. VDD now runs between the switched lines and the bias lines in both integrators, and the same bench gives 1.864 us at tt (commit 6e5bacf).
 
 4.2 Integrator nodes not held at VCM in power-down
 --------------------------------------------------
 
-With the second integrator and the bias extracted, the ``startup`` bench at ff_cold gave 12.51 mV for ``vcm_wakeup`` against a limit of 10 mV, in the first wake-up only; the second, after 5 us of power-down from a running filter, gave 4.10 mV. A run of the same deck that wrote the node voltages showed both integrator nodes climbing with the supply ramp, to 0.905 V at OUT and 0.741 V at V1 when VDD was up, and still at 0.895 V and 0.742 V when PD was released 5 us later. The only path to VCM in power-down was the two weak PMOS switches, W/L 0.42/16 with their wells at VDD, which barely conduct with a source near 0.6 V, so after release the CMFB pulled the nodes down and their charge left through the VCM pin. Two NMOS switches on PD (W/L 0.42/0.5) now hold the nodes at VCM in power-down, and open at its release, before the weak switches take over for the rest of RST. In the same bench, with the same build otherwise, ff_cold gives 4.40 mV for the first wake-up, tt 4.08 mV, ss_hot 5.42 mV and ff_hot 9.99 mV.
+With the second integrator and the bias extracted, ``signoff sim`` of the ``startup`` bench at ff_cold on commit 6e5bacf gave 12.51 mV for ``vcm_wakeup`` against a limit of 10 mV, in the first wake-up only; the second, after 5 us of power-down from a running filter, gave 4.10 mV. A run of the same deck that wrote the node voltages showed both integrator nodes climbing with the supply ramp, to 0.905 V at OUT and 0.741 V at V1 when VDD was up, and still at 0.895 V and 0.742 V when PD was released 5 us later. The only path to VCM in power-down was the two weak PMOS switches, W/L 0.42/16 with their wells at VDD, which barely conduct with a source near 0.6 V, so after release the CMFB pulled the nodes down and their charge left through the VCM pin. Two NMOS switches on PD (W/L 0.42/0.5) now hold the nodes at VCM in power-down, and open at its release, before the weak switches take over for the rest of RST. In the same bench, on a working tree of commit 6e5bacf with the hold switches added and nothing else (not committed as such), ff_cold gives 4.40 mV for the first wake-up, tt 4.08 mV, ss_hot 5.42 mV and ff_hot 9.99 mV.
 
 4.3 Clamped CMFB tail nodes raised the VCM step
 -----------------------------------------------
 
-The CMFB tail nodes are now clamped in power-down: two PMOS devices on pdb hold the nodes between the stacked tail devices at VDD, and two NMOS devices on pd pull the pair sources to VSS, which leaves no path for current in power-down. With them alone, and the hold switches of section 4.2 in place, the ``startup`` bench gave 12.69 mV for ``vcm_wakeup`` at ff_hot against 9.99 mV with the nodes floating, and 6.02 mV against 4.08 mV at tt. Runs of the same deck that wrote the node voltages show why: floating, the pair sources rest at 0.69 V (ff_hot) to 0.93 V (tt) and jump by 0.43 to 0.66 V from where the falling bias line leaves them when the tails conduct; clamped, they rest at 0 V and jump by 1.4 V, and the reference pairs couple that larger step into the pin. A second attempt moved the VCM track of each integrator away from the CMFB output track, which coupled 40 fF into VCM in each extraction, with a VDD track between them: 12.42 mV at ff_hot. The third attempt doubled the VCM decoupling of each reset cell to 5 pF (four 1.25 pF MIM units), which spreads the charge before it reaches the pin: 8.79 mV at ff_hot, 4.07 mV at tt, 3.88 mV at ff_cold, 4.41 mV at ss_cold and 4.92 mV at ss_hot in the same bench. The peak at ff_hot is now the slower rise of both integrator nodes while the CMFB output comes up, about 7.7 mV, on which the turn-on step still rides. The reset cell therefore still absorbs the tails' turn-on step, with twice the capacitance, and the nodes no longer rest at a level that depends on how long the part was powered down.
+The CMFB tail nodes are now clamped in power-down: two PMOS devices on pdb hold the nodes between the stacked tail devices at VDD, and two NMOS devices on pd pull the pair sources to VSS, which leaves no path for current in power-down. With them alone, and the hold switches of section 4.2 in place, the ``startup`` bench (``signoff sim``, on working trees of commit 6e5bacf that were not committed as such, as for each attempt below) gave 12.69 mV for ``vcm_wakeup`` at ff_hot against 9.99 mV with the nodes floating, and 6.02 mV against 4.08 mV at tt. Runs of the same deck that wrote the node voltages show why: floating, the pair sources rest at 0.69 V (ff_hot) to 0.93 V (tt) and jump by 0.43 to 0.66 V from where the falling bias line leaves them when the tails conduct; clamped, they rest at 0 V and jump by 1.4 V, and the reference pairs couple that larger step into the pin. A second attempt moved the VCM track of each integrator away from the CMFB output track, which coupled 40 fF into VCM in each extraction, with a VDD track between them: 12.42 mV at ff_hot. The third attempt doubled the VCM decoupling of each reset cell to 5 pF (four 1.25 pF MIM units), which spreads the charge before it reaches the pin; it is commit e7a8088: 8.79 mV at ff_hot, 4.07 mV at tt, 3.88 mV at ff_cold, 4.41 mV at ss_cold and 4.92 mV at ss_hot in the same bench. The peak at ff_hot is now the slower rise of both integrator nodes while the CMFB output comes up, about 7.7 mV, on which the turn-on step still rides. The reset cell therefore still absorbs the tails' turn-on step, with twice the capacitance, and the nodes no longer rest at a level that depends on how long the part was powered down.
 
 4.4 Integrator bench without the next stage
 -------------------------------------------
 
-At code 6 the first integrator's own bench gave 126.9 kHz for ``unity_gain`` at ff_hot against a limit of 125 kHz. Its node was loaded only by the bench, while in the filter it also drives the input pair of gm4 and the wiring to it. The bench now loads the node with a second copy of the block whose outputs are held at the common mode, as the next integrator loads it, and gives 116.9 kHz at ff_hot.
+At code 6 the first integrator's own bench gave 126.9 kHz for ``unity_gain`` at ff_hot against a limit of 125 kHz, in a run of ``signoff/thesk_integ_a.toml`` before commit 28b6afe. Its node was loaded only by the bench, while in the filter it also drives the input pair of gm4 and the wiring to it. The bench now loads the node with a second copy of the block whose outputs are held at the common mode, as the next integrator loads it, and gives 116.9 kHz at ff_hot (commit 28b6afe, and the same in the CI run of commit 2814220).
 
 4.5 Empty block from a missing load
 -----------------------------------
@@ -217,4 +217,4 @@ The first GDS of the second integrator held an empty top cell, because its scrip
 4.6 Wiring across the degeneration raised the stopband
 ------------------------------------------------------
 
-The crossings run gave -74.79 dB for ``stopband`` at ss_cold, against a limit of -75 dB, and the ``ac`` bench at ss_cold gave the same; on the schematic it gives -80.13 dB. The response is highest at 10 MHz, where it still falls, so it is no flat floor but the filter's roll-off, lifted by about 5 dB. Copies of the bench's deck with capacitors of the extraction removed found the cause: without the capacitors between inputs and outputs it stayed at -74.75 dB, without the 230 fF between the two source nodes of the four transconductors it fell to -77.87 dB, and without every capacitor on those source nodes to -80.01 dB, the schematic's figure. The shared procedures ordered the tracks of every channel and the spines of a block by net name, so ``src_n`` and ``src_p`` ran side by side wherever both ran, and that capacitance bridges the degeneration at high frequency. A block script may now rank nets, and the integrators give the two source nodes the first and the last track of every channel and the outermost spines. The ``ac`` bench then gives -76.67 dB at ss_cold, -78.45 dB at ss_hot and -78.82 dB at tt.
+A crossings run on commit 741d39c, stopped before its end, gave -74.79 dB for ``stopband`` at ss_cold, against a limit of -75 dB, and ``signoff sim`` of the ``ac`` bench at ss_cold on commit e7a8088 gave the same; with ``--schematic`` it gives -80.13 dB. The response is highest at 10 MHz, where it still falls, so it is no flat floor but the filter's roll-off, lifted by about 5 dB. Copies of the bench's deck with capacitors of the extraction removed found the cause: without the capacitors between inputs and outputs it stayed at -74.75 dB, without the 230 fF between the two source nodes of the four transconductors it fell to -77.87 dB, and without every capacitor on those source nodes to -80.01 dB, the schematic's figure. The shared procedures ordered the tracks of every channel and the spines of a block by net name, so ``src_n`` and ``src_p`` ran side by side wherever both ran, and that capacitance bridges the degeneration at high frequency. A block script may now rank nets, and the integrators give the two source nodes the first and the last track of every channel and the outermost spines. The ``ac`` bench then gives -76.67 dB at ss_cold, -78.45 dB at ss_hot and -78.82 dB at tt (commit 6207e67, and the same in the CI run of commit 2814220).
