@@ -17,6 +17,12 @@ set checks {
     pd_before_terminal
     short_pd_pulse
     stopped_clock
+    auto_low_wakeup
+    tuned_wakeup
+    answer_patterns
+    pd_during_tuning
+    stopped_clock_tuning
+    auto_read_at_release
 }
 
 # ----------------------------------------------------------------------------

@@ -84,7 +84,9 @@ if {$listed != $route_violations} {
 # Timing, one corner at a time
 # ----------------------------------------------------------------------------
 # The flow's final SDC carries the derate that its repairs saw. The derate is
-# measured, not read back: the worst paths are timed again without it.
+# measured, not read back: the worst paths launched by a register are timed
+# again without it. A path from an input port would start at its input
+# delay, which no derate scales.
 set sta_script {
 read_liberty $liberty
 read_db      $results/6_final.odb
@@ -96,8 +98,14 @@ foreach delay {max min} {
     if {$path_end eq ""} {
         error "no $delay path is timed"
     }
+    set slack($delay) [get_property $path_end slack]
+
+    set path_end [lindex [find_timing_paths -from [all_registers -clock_pins] \
+        -path_delay $delay -group_path_count 1] 0]
+    if {$path_end eq ""} {
+        error "no $delay path from a register is timed"
+    }
     set endpoint($delay) [get_property $path_end endpoint]
-    set slack($delay)    [get_property $path_end slack]
     set arrival($delay)  [get_property [lindex [get_property $path_end points] end] arrival]
 }
 puts "setup_slack = $slack(max)"
@@ -105,7 +113,8 @@ puts "hold_slack = $slack(min)"
 
 unset_timing_derate
 foreach delay {max min} {
-    set path_end [lindex [find_timing_paths -path_delay $delay -to $endpoint($delay)] 0]
+    set path_end [lindex [find_timing_paths -from [all_registers -clock_pins] \
+        -path_delay $delay -to $endpoint($delay)] 0]
     set plain [get_property [lindex [get_property $path_end points] end] arrival]
     puts "${delay}_derate_pct = [expr {100.0 * abs($arrival($delay) / $plain - 1.0)}]"
 }

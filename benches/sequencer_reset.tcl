@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] testbench.tcl]
 set dir     [tb::env SIGNOFF_DIR]
 # the testbench goes first, so that its timescale also covers the sequencer
 set sources [list $tb::root/rtl/tb/thesk_seq_reset_tb.sv $tb::root/rtl/thesk_seq.sv]
-set cases   {clock_running clock_stopped_low clock_stopped_high pd_at_power_up}
+set cases   {clock_running clock_stopped_low clock_stopped_high pd_at_power_up auto_low}
 
 # ----------------------------------------------------------------------------
 # Build and run
@@ -32,7 +32,8 @@ if {[catch {exec vvp -n $image > $log 2>@1} message]} {
 # ----------------------------------------------------------------------------
 # Every case must report its samples. The registers must also have been
 # unknown before PD in the cases with PD low at the start, or the run did not
-# begin from X and shows nothing.
+# begin from X and shows nothing. A register still unknown after PD fails the
+# bench even where no output shows it yet.
 set in [open $log]
 set text [read $in]
 close $in
@@ -40,13 +41,13 @@ close $in
 set found [dict create]
 set total ""
 foreach line [split [string trimright $text \n] \n] {
-    if {[regexp {^case (\S+) samples (\d+) unknown (\d+) unknown_before_pd (\d+)$} \
-            $line -> name samples unknown early]} {
+    if {[regexp {^case (\S+) samples (\d+) unknown (\d+) unknown_before_pd (\d+) unknown_registers (\d+)$} \
+            $line -> name samples unknown early registers]} {
         if {$name ni $cases || [dict exists $found $name]} {
             puts stderr "sequencer_reset: unexpected line: $line"
             exit 1
         }
-        dict set found $name [list $samples $unknown $early]
+        dict set found $name [list $samples $unknown $early $registers]
     } elseif {[regexp {^unknown_outputs = (\d+)$} $line -> total]} {
     } elseif {[regexp {\$finish called at} $line]} {
     } else {
@@ -57,20 +58,22 @@ foreach line [split [string trimright $text \n] \n] {
 
 set sum 0
 set early_total 0
+set register_total 0
 foreach name $cases {
     if {![dict exists $found $name]} {
         puts stderr "sequencer_reset: no result for case $name"
         exit 1
     }
-    lassign [dict get $found $name] samples unknown early
+    lassign [dict get $found $name] samples unknown early registers
     if {$samples == 0} {
         puts stderr "sequencer_reset: case $name took no samples after PD"
         exit 1
     }
     incr sum $unknown
     incr early_total $early
-    puts [format "%-20s %5d samples after PD, %d unknown outputs (%d unknown before PD)" \
-        $name $samples $unknown $early]
+    incr register_total $registers
+    puts [format "%-20s %5d samples after PD, %d unknown outputs (%d unknown before PD),\
+        %d with an unknown register" $name $samples $unknown $early $registers]
 }
 if {$total eq "" || $total != $sum} {
     puts stderr "sequencer_reset: total '$total' disagrees with the cases ($sum)"
@@ -78,6 +81,10 @@ if {$total eq "" || $total != $sum} {
 }
 if {$early_total == 0} {
     puts stderr "sequencer_reset: no output was unknown before PD, so the run did not start from X"
+    exit 1
+}
+if {$register_total > 0} {
+    puts stderr "sequencer_reset: $register_total samples after PD held an unknown register"
     exit 1
 }
 puts "unknown_outputs = $total"

@@ -28,8 +28,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # ----------------------------------------------------------------------------
 # Floorplan and effort
 # ----------------------------------------------------------------------------
-export DIE_AREA            = 0 0 60 60
-export CORE_AREA           = 10 10 50 50
+export DIE_AREA            = 0 0 80 80
+export CORE_AREA           = 10 10 70 70
 export PLACE_DENSITY       = 0.5
 export SKIP_LAST_GASP      = 1
 export SKIP_REPORT_METRICS = 1

@@ -5,31 +5,45 @@
 // vlnggen orders scalar ports by its own rule, so the sequencer is seen
 // through one input and one output vector. The first node of a d_cosim port
 // list is the most significant bit, so the instance is written
-// [pd clk] [ready ~rst_n].
+// [pd clk auto fast] [ready ~rst tune ~trst tclk code3 code2 code1 code0].
 
 module thesk_seq_cosim (
-  input  logic [1:0] in,
-  output logic [1:0] out
+  input  logic [3:0] in,
+  output logic [8:0] out
 );
 
-  logic rst;
-  logic ready;
+  logic       rst;
+  logic       ready;
+  logic       tune;
+  logic       trst;
+  logic       tclk;
+  logic [3:0] code;
 
   thesk_seq sequencer (
-    .clk   (in[0]),
-    .pd    (in[1]),
+    .clk   (in[2]),
+    .pd    (in[3]),
+    .auto  (in[1]),
+    .fast  (in[0]),
     .rst   (rst),
-    .ready (ready)
+    .ready (ready),
+    .tune  (tune),
+    .trst  (trst),
+    .tclk  (tclk),
+    .code  (code)
   );
 
   // Bit order
-  //   in[1]  pd       out[1]  ready
-  //   in[0]  clk      out[0]  rst_n
+  //   in[3]  pd       out[8]    ready
+  //   in[2]  clk      out[7]    rst_n
+  //   in[1]  auto     out[6]    tune
+  //   in[0]  fast     out[5]    trst_n
+  //                   out[4]    tclk
+  //                   out[3:0]  code
   //
-  // RST leaves inverted. Verilator starts every bit at zero and d_cosim sends
-  // nothing before the first input event, so the operating point sees
-  // out = 2'b00, which then reads as RST high and READY low, the power-down
-  // state.
-  assign out = {ready, ~rst};
+  // RST and TRST leave inverted. Verilator starts every bit at zero and
+  // d_cosim sends nothing before the first input event, so the operating
+  // point sees out = 0, which then reads as the power-down state: RST and
+  // TRST high, everything else low.
+  assign out = {ready, ~rst, tune, ~trst, tclk, code};
 
 endmodule

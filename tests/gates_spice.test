@@ -25,6 +25,10 @@ set kit_spice [write kit.spice {.subckt cell_and A B VGND VNB VPB VPWR X
 .subckt cell_ha A B VGND VNB VPB VPWR
 + COUT SUM
 .ends
+.subckt cell_fill VGND VPWR
+.ends
+.subckt cell_diode DIODE VGND VPWR
+.ends
 }]
 
 set kit_lef [write kit.lef [join [list \
@@ -46,12 +50,23 @@ set kit_lef [write kit.lef [join [list \
     "  PIN VNB\n    DIRECTION INOUT ;\n    USE GROUND ;" \
     "  PIN VPB\n    DIRECTION INOUT ;\n    USE POWER ;" \
     "  PIN VPWR\n    DIRECTION INOUT ;\n    USE POWER ;" \
-    "END cell_ha" ""] \n]]
+    "END cell_ha" \
+    "MACRO cell_fill" \
+    "  CLASS CORE SPACER ;" \
+    "  PIN VGND\n    DIRECTION INOUT ;\n    USE GROUND ;" \
+    "  PIN VPWR\n    DIRECTION INOUT ;\n    USE POWER ;" \
+    "END cell_fill" \
+    "MACRO cell_diode" \
+    "  CLASS CORE ANTENNACELL ;" \
+    "  PIN DIODE\n    DIRECTION INPUT ;\n    USE SIGNAL ;" \
+    "  PIN VGND\n    DIRECTION INOUT ;\n    USE GROUND ;" \
+    "  PIN VPWR\n    DIRECTION INOUT ;\n    USE POWER ;" \
+    "END cell_diode" ""] \n]]
 
-proc convert {netlist} {
+proc convert {netlist args} {
     set output [file join $::work out.spice]
     file delete -force $output
-    exec tclsh $::tool $::kit_spice $::kit_lef $netlist gates $output 2>@1
+    exec tclsh $::tool $::kit_spice $::kit_lef $netlist gates $output {*}$args 2>@1
     set in [open $output]
     set text [read $in]
     close $in
@@ -110,6 +125,77 @@ test name_clash {two nets with one SPICE name fail} -body {
 endmodule
 }]
 } -returnCodes error -match glob -result {*map to n_0_*}
+
+test bus_ports {a bus port stands for its bits, in declared order} -body {
+    convert [write bus.v {module top(a, q);
+  input a; output [1:0] q;
+  cell_and u1 (.A(a), .B(a), .X(q[1]));
+  cell_and u2 (.A(q[1]), .B(a), .X(q[0]));
+endmodule
+}]
+} -result [list ".subckt gates vdd vss a q_1_ q_0_" \
+    "xu1 a a vss vss vdd vdd q_1_ cell_and" \
+    "xu2 q_1_ a vss vss vdd vdd q_0_ cell_and" ".ends gates"]
+
+test port_order {ports follow the order given on the command line} -body {
+    convert [file join $work bus.v] {q[0]} a {q[1]}
+} -result [list ".subckt gates vdd vss q_0_ a q_1_" \
+    "xu1 a a vss vss vdd vdd q_1_ cell_and" \
+    "xu2 q_1_ a vss vss vdd vdd q_0_ cell_and" ".ends gates"]
+
+test port_order_wrong {a port missing from the given order fails} -body {
+    convert [file join $work bus.v] a {q[1]}
+} -returnCodes error -match glob -result {*ports given (a q\[1\]) are not those of top*}
+
+# A routed netlist written with its power pins and physical cells
+set routed [write routed.v {module top(a, y, VPWR, VGND);
+  input a; output y; inout VPWR; inout VGND;
+  cell_and u1 (.A(a), .B(a), .X(y), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  cell_fill FILLER_0_1 (.VGND(VGND), .VPWR(VPWR));
+  cell_diode ANTENNA_u1_A (.DIODE(a), .VGND(VGND), .VPWR(VPWR));
+  cell_diode spare_diode (.VGND(VGND), .VPWR(VPWR));
+endmodule
+}]
+
+test routed_netlist {supply ports drop out, physical cells get supplies only} -body {
+    convert $routed
+} -result [list ".subckt gates vdd vss a y" \
+    "xu1 a a vss vss vdd vdd y cell_and" \
+    "xFILLER_0_1 vss vdd cell_fill" \
+    "xANTENNA_u1_A a vss vdd cell_diode" \
+    "xspare_diode vss vss vdd cell_diode" ".ends gates"]
+
+test routed_count {the header counts cells with and without signal apart} -body {
+    convert $routed
+    set in [open [file join $work out.spice]]
+    set first [gets $in]
+    close $in
+    set first
+} -result "* gates: 3 kit cells and 1 without signal of the gate netlist of top"
+
+test supply_on_signal {a supply net on a signal pin fails} -body {
+    convert [write supply_signal.v {module top(a, y, VPWR, VGND);
+  input a; output y; inout VPWR; inout VGND;
+  cell_and u1 (.A(a), .B(VPWR), .X(y), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+endmodule
+}]
+} -returnCodes error -match glob -result {*net VPWR is on power pins and on u1.B*}
+
+test supply_swapped {a net on power and ground pins fails} -body {
+    convert [write swapped.v {module top(a, y, VPWR, VGND);
+  input a; output y; inout VPWR; inout VGND;
+  cell_and u1 (.A(a), .B(a), .X(y), .VGND(VPWR), .VPWR(VPWR));
+endmodule
+}]
+} -returnCodes error -match glob -result {*net VPWR is on both power and ground pins*}
+
+test undeclared_port {a port with no direction fails} -body {
+    convert [write undeclared.v {module top(a, y);
+  input a;
+  cell_and u1 (.A(a), .B(a), .X(y));
+endmodule
+}]
+} -returnCodes error -match glob -result {*port y of top has no direction*}
 
 test missing_netlist {a missing netlist fails} -body {
     convert [file join $work absent.v]

@@ -1,13 +1,13 @@
 # ============================================================================
 # gates_spice.tcl                Gate netlist to a SPICE subcircuit of kit cells
 # ============================================================================
-# Usage: tclsh tools/gates_spice.tcl KIT.spice KIT.lef NETLIST.v SUBCKT OUTPUT
+# Usage: tclsh tools/gates_spice.tcl KIT.spice KIT.lef NETLIST.v SUBCKT OUTPUT ?PORT ...?
 
-if {$argc != 5} {
-    puts stderr "usage: tclsh gates_spice.tcl KIT.spice KIT.lef NETLIST.v SUBCKT OUTPUT"
+if {$argc < 5} {
+    puts stderr "usage: tclsh gates_spice.tcl KIT.spice KIT.lef NETLIST.v SUBCKT OUTPUT ?PORT ...?"
     exit 2
 }
-lassign $argv kit_spice kit_lef netlist subckt output
+set port_order [lassign $argv kit_spice kit_lef netlist subckt output]
 
 proc read_file {path} {
     set in [open $path]
@@ -21,7 +21,7 @@ proc read_file {path} {
 # ----------------------------------------------------------------------------
 # Pin order comes from each .subckt line, because the kit's SPICE lists pins
 # in another order than its Verilog. The LEF gives each pin's direction and
-# supply use.
+# supply use, and each cell's class.
 set text [regsub -all {\n\+} [read_file $kit_spice] " "]
 foreach {line name pins} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text] {
     set order($name) [regexp -all -inline {\S+} $pins]
@@ -29,13 +29,23 @@ foreach {line name pins} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s
 
 set macro ""
 foreach line [split [read_file $kit_lef] \n] {
-    if {[regexp {^MACRO\s+(\S+)} $line -> macro]} continue
+    if {[regexp {^MACRO\s+(\S+)} $line -> macro]} {
+        set signal_pins($macro) {}
+        continue
+    }
+    if {$macro eq ""} continue
     if {[regexp {^\s+PIN\s+(\S+)} $line -> pin]} continue
-    if {$macro ne "" && [regexp {^\s+DIRECTION\s+(\S+)} $line -> direction]} {
+    if {[regexp {^\s+CLASS\s+([^;]*?)\s*;} $line -> class]} {
+        set macro_class($macro) [string tolower $class]
+    }
+    if {[regexp {^\s+DIRECTION\s+(\S+)} $line -> direction]} {
         set pin_direction($macro,$pin) [string tolower $direction]
     }
-    if {$macro ne "" && [regexp {^\s+USE\s+(\S+)} $line -> use]} {
+    if {[regexp {^\s+USE\s+(\S+)} $line -> use]} {
         set pin_use($macro,$pin) [string tolower $use]
+        if {$pin_use($macro,$pin) ni {power ground}} {
+            lappend signal_pins($macro) $pin
+        }
     }
 }
 
@@ -53,7 +63,32 @@ if {![regexp {\mmodule\s+(\S+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\M} $text -> modu
 if {[regexp {\massign\M} $body]} {
     error "$netlist has assign statements, which hold no kit cell"
 }
-set ports [regexp -all -inline {[^\s,]+} $ports]
+set identifier {\\\S+|[A-Za-z_][\w$]*}
+
+# A bus port stands for its bits, in the order of its declaration
+set declared {}
+set declaration {\m(input|output|inout)\M\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]*);}
+foreach {statement direction range names} [regexp -all -inline $declaration $body] {
+    foreach name [regexp -all -inline $identifier $names] {
+        dict set declared $name $range
+    }
+}
+set module_ports {}
+foreach port [regexp -all -inline $identifier $ports] {
+    if {![dict exists $declared $port]} {
+        error "port $port of $module has no direction"
+    }
+    set range [dict get $declared $port]
+    if {$range eq ""} {
+        lappend module_ports $port
+        continue
+    }
+    regexp {(\d+)\s*:\s*(\d+)} $range -> left right
+    set step [expr {$left >= $right ? -1 : 1}]
+    for {set bit $left} {$bit != $right + $step} {incr bit $step} {
+        lappend module_ports "$port\[$bit\]"
+    }
+}
 
 # Escaped names end at white space. SPICE names keep letters, digits and
 # underscores, and ngspice folds case, so a clash after mapping is an error.
@@ -64,7 +99,7 @@ proc spice_name {name} {
     return [regsub -all {[^A-Za-z0-9_]} $name _]
 }
 
-array set owner {vdd vdd vss vss}
+array set owner {}
 proc claim {kind name} {
     global owner
     set mapped [spice_name $name]
@@ -79,9 +114,19 @@ foreach name {vdd vss} {
     set owner(net:$name) "the supply $name"
 }
 
-set lines {}
-set cells 0
-set pattern {(\S+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(([^;]*)\)\s*;}
+# ----------------------------------------------------------------------------
+# Instances
+# ----------------------------------------------------------------------------
+# Supply pins take vdd or vss from the LEF, whatever net the netlist names,
+# and a net on them must be a supply everywhere. Fillers, taps and decaps
+# have no signal pin and get their supplies only. An antenna diode whose pin
+# is left open is tied to vss, where it carries no current.
+set lines    {}
+set cells    0
+set physical 0
+set supply   [dict create]
+set signal   [dict create]
+set pattern  "(\\S+)\\s+($identifier)\\s*\\((\[^;\]*)\\)\\s*;"
 foreach {statement cell instance connections} [regexp -all -inline $pattern $body] {
     if {$cell in {input output inout wire reg}} continue
     if {![info exists order($cell)]} {
@@ -93,10 +138,24 @@ foreach {statement cell instance connections} [regexp -all -inline $pattern $bod
         if {[lsearch -exact $order($cell) $pin] < 0} {
             error "$cell has no pin $pin ($instance)"
         }
+        if {![info exists pin_use($cell,$pin)]} {
+            error "$cell pin $pin is not in the kit's LEF"
+        }
         if {[regexp {^\d*'[bhd]} $value]} {
             error "$instance.$pin is tied to a constant, which needs a tie cell"
         }
-        if {$value ne ""} {
+        if {[regexp {[{}]} $value]} {
+            error "$instance.$pin is a concatenation, which has no single net"
+        }
+        if {$value eq ""} continue
+        set use $pin_use($cell,$pin)
+        if {$use in {power ground}} {
+            if {[dict exists $supply $value] && [dict get $supply $value] ne $use} {
+                error "net $value is on both power and ground pins"
+            }
+            dict set supply $value $use
+        } else {
+            dict set signal $value $instance.$pin
             set net($pin) [claim net $value]
         }
     }
@@ -114,6 +173,9 @@ foreach {statement cell instance connections} [regexp -all -inline $pattern $bod
                     lappend nodes $net($pin)
                 } elseif {$pin_direction($cell,$pin) eq "output"} {
                     lappend nodes [claim net "open_[spice_name $instance]_$pin"]
+                } elseif {[info exists macro_class($cell)] &&
+                          $macro_class($cell) eq "core antennacell"} {
+                    lappend nodes vss
                 } else {
                     error "input $pin of $instance ($cell) is not connected"
                 }
@@ -121,21 +183,50 @@ foreach {statement cell instance connections} [regexp -all -inline $pattern $bod
         }
     }
     lappend lines "x[claim instance $instance] [join $nodes] $cell"
-    incr cells
+    if {[llength $signal_pins($cell)] == 0} {
+        incr physical
+    } else {
+        incr cells
+    }
 }
 if {$cells == 0} {
     error "no kit cell instance found in $netlist"
 }
+dict for {value use} $supply {
+    if {[dict exists $signal $value]} {
+        error "net $value is on $use pins and on [dict get $signal $value]"
+    }
+}
 
 # ----------------------------------------------------------------------------
-# Subcircuit
+# Subcircuit ports
 # ----------------------------------------------------------------------------
+# Supply ports of the netlist become vdd and vss. The others follow the order
+# given on the command line, or the netlist's own.
+set signal_ports {}
+foreach port $module_ports {
+    if {![dict exists $supply $port]} {
+        lappend signal_ports $port
+    }
+}
+if {[llength $port_order]} {
+    if {[lsort $port_order] ne [lsort $signal_ports] ||
+        [llength [lsort -unique $port_order]] != [llength $port_order]} {
+        error "ports given ([join $port_order]) are not those of $module ([join $signal_ports])"
+    }
+    set signal_ports $port_order
+}
 set port_nodes {}
-foreach port $ports {
+foreach port $signal_ports {
     lappend port_nodes [claim net $port]
 }
+
+set count "$cells kit cells"
+if {$physical > 0} {
+    append count " and $physical without signal"
+}
 set out [open $output w]
-puts $out "* $subckt: $cells kit cells of the gate netlist of $module
+puts $out "* $subckt: $count of the gate netlist of $module
 * Generated by tools/gates_spice.tcl from [file tail $netlist]; do not edit.
 .subckt $subckt vdd vss [join $port_nodes]
 [join $lines \n]
