@@ -106,6 +106,103 @@ test noise-fit-garbled {a garbled density fails} -body {
 } -returnCodes error -match glob -result {noise fit needs positive*}
 
 # ----------------------------------------------------------------------------
+# Output limit
+# ----------------------------------------------------------------------------
+proc limited {x limit sharpness} {
+    expr {$x / pow(1 + pow(abs($x) / $limit, $sharpness), 1.0 / $sharpness)}
+}
+
+test limit-fit {level and sharpness come back from a knee and a clip point} -body {
+    lassign [modelfit::limit_fit 1.19 [limited 1.19 0.6 4] 0.595 [limited 0.595 0.6 4]] level sharpness
+    list [close_to $level 0.6 1e-6] [close_to $sharpness 4 1e-6]
+} -result {1 1}
+
+test limit-fit-other {a lower, sharper limit comes back as well} -body {
+    lassign [modelfit::limit_fit 1.19 [limited 1.19 0.3 8] 0.595 [limited 0.595 0.3 8]] level sharpness
+    list [close_to $level 0.3 1e-6] [close_to $sharpness 8 1e-6]
+} -result {1 1}
+
+test limit-fit-order {the points in either order give the same fit} -body {
+    set first  [modelfit::limit_fit 1.19 [limited 1.19 0.58 5] 0.595 [limited 0.595 0.58 5]]
+    set second [modelfit::limit_fit 0.595 [limited 0.595 0.58 5] 1.19 [limited 1.19 0.58 5]]
+    list [close_to [lindex $first 0] [lindex $second 0] 1e-9] \
+         [close_to [lindex $first 1] [lindex $second 1] 1e-9]
+} -result {1 1}
+
+test limit-fit-floor {a softer knee is held at the lowest sharpness, through the clip point} -body {
+    lassign [modelfit::limit_fit 1.19 [limited 1.19 0.6 2.5] 0.595 [limited 0.595 0.6 2.5] 4] level sharpness
+    list $sharpness [close_to [limited 1.19 $level 4] [limited 1.19 0.6 2.5] 1e-9] \
+         [expr {$level < 0.6}]
+} -result {4.0 1 1}
+
+test limit-fit-ceiling {a harder knee is held at the highest sharpness} -body {
+    lassign [modelfit::limit_fit 1.19 [limited 1.19 0.5 80] 0.595 [limited 0.595 0.5 80] 1 64] level sharpness
+    list $sharpness [close_to $level 0.5 1e-3]
+} -result {64.0 1}
+
+test limit-fit-bounds {bounds out of order fail} -body {
+    modelfit::limit_fit 1.19 0.58 0.595 0.5 8 4
+} -returnCodes error -match glob -result {limit fit needs 1 <= lowest < highest*}
+
+test limit-fit-linear {an output that does not compress fails} -body {
+    modelfit::limit_fit 1.2 1.2 0.6 0.5
+} -returnCodes error -match glob -result {no compression*}
+
+test limit-fit-softer {an output that clips less at the larger input fails} -body {
+    modelfit::limit_fit 1.2 0.9 0.6 0.3
+} -returnCodes error -match glob -result {the output does not clip harder*}
+
+test limit-fit-missing {a missing output fails} -body {
+    modelfit::limit_fit 1.2 {} 0.6 0.5
+} -returnCodes error -match glob -result {limit fit needs positive*}
+
+test limit-fit-garbled {a garbled output fails} -body {
+    modelfit::limit_fit 1.2 0.58 0.6 0.5x
+} -returnCodes error -match glob -result {limit fit needs positive*}
+
+# ----------------------------------------------------------------------------
+# Spread and tuning
+# ----------------------------------------------------------------------------
+test sigma {the sample standard deviation divides by n - 1} -body {
+    close_to [modelfit::sigma {2 4 4 4 5 5 7 9}] [expr {sqrt(32.0 / 7)}] 1e-12
+} -result 1
+
+test sigma-sign {a shift leaves the sigma alone} -body {
+    close_to [modelfit::sigma {-3e-3 1e-3 2e-3}] [modelfit::sigma {7e-3 11e-3 12e-3}] 1e-9
+} -result 1
+
+test sigma-one {one value fails} -body {
+    modelfit::sigma {2.5e-3}
+} -returnCodes error -match glob -result {a sigma needs two values*}
+
+test sigma-garbled {a garbled value fails} -body {
+    modelfit::sigma {1e-3 x 2e-3}
+} -returnCodes error -match glob -result {not a number*}
+
+# 12.566 uS at a 2 MHz clock asks for 20.00 pF
+test tuned-code {the node nearest the target wins} -body {
+    modelfit::tuned_code 12.566e-6 14e-12 1e-12 2e6 15
+} -result 6
+
+test tuned-code-rounds {the code rounds at half a unit} -body {
+    list [modelfit::tuned_code 12.566e-6 14.45e-12 1e-12 2e6 15] \
+         [modelfit::tuned_code 12.566e-6 14.55e-12 1e-12 2e6 15]
+} -result {6 5}
+
+test tuned-code-clock {twice the clock asks for half the capacitance} -body {
+    modelfit::tuned_code 12.566e-6 4e-12 1e-12 4e6 15
+} -result 6
+
+test tuned-code-ends {a target beyond the range stops at its ends} -body {
+    list [modelfit::tuned_code 12.566e-6 40e-12 1e-12 2e6 15] \
+         [modelfit::tuned_code 12.566e-6 1e-12 1e-12 2e6 15]
+} -result {0 15}
+
+test tuned-code-garbled {a missing figure fails} -body {
+    modelfit::tuned_code 12.566e-6 {} 1e-12 2e6 15
+} -returnCodes error -match glob -result {tuned code needs positive*}
+
+# ----------------------------------------------------------------------------
 # Error
 # ----------------------------------------------------------------------------
 test error-pct {error is absolute and relative to the reference} -body {

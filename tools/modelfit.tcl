@@ -1,5 +1,5 @@
 # ============================================================================
-# modelfit.tcl                   Node admittances and noise fit for the model
+# modelfit.tcl                   Fits and checks for the Verilog-A model
 # ============================================================================
 
 namespace eval modelfit {}
@@ -102,6 +102,101 @@ proc modelfit::noise_fit {f1 d1 f2 d2} {
         error "density rises with frequency (white $white, flicker $flicker)"
     }
     return [list $white $flicker]
+}
+
+# ----------------------------------------------------------------------------
+# Output limit
+# ----------------------------------------------------------------------------
+# The model limits its output as y = x / (1 + |x/L|^n)^(1/n), where x is the
+# linear output. Two points (x, y) of the transistors, one in the knee and
+# one deep in the clip, give the level L and the sharpness n. A sharpness
+# outside [lowest, highest] is held at the nearer end, and L then still puts
+# the curve through the clip point. Returns {L n}.
+proc modelfit::limit_fit {x1 y1 x2 y2 {lowest 1} {highest 64}} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {[catch {number $value}] || $value <= 0} {
+            error "limit fit needs positive outputs, got $value"
+        }
+    }
+    if {[catch {number $lowest}] || [catch {number $highest}] || $lowest < 1 || $highest <= $lowest} {
+        error "limit fit needs 1 <= lowest < highest, got $lowest and $highest"
+    }
+    if {$x1 < $x2} {
+        lassign [list $x1 $y1 $x2 $y2] x2 y2 x1 y1
+    }
+    if {$x1 == $x2} {
+        error "limit fit needs two different inputs"
+    }
+    if {$y1 >= $x1 || $y2 >= $x2} {
+        error "no compression: ($x1, $y1) and ($x2, $y2)"
+    }
+    set r1 [expr {double($x1) / $y1}]
+    set r2 [expr {double($x2) / $y2}]
+    if {$r1 <= $r2 || $y1 <= $y2} {
+        error "the output does not clip harder at the larger input"
+    }
+
+    # bisection on the sharpness
+    set ratio [expr {double($x1) / $x2}]
+    set low  [expr {double($lowest)}]
+    set high [expr {double($highest)}]
+    if {[knee_residual $low $r1 $r2 $ratio] <= 0} {
+        set n $low
+    } elseif {[knee_residual $high $r1 $r2 $ratio] >= 0} {
+        set n $high
+    } else {
+        for {set step 0} {$step < 100} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {[knee_residual $middle $r1 $r2 $ratio] > 0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set n [expr {($low + $high) / 2}]
+    }
+    return [list [expr {$x1 / pow(pow($r1, $n) - 1, 1.0 / $n)}] $n]
+}
+
+# Zero where both points, with ri = xi/yi and ratio = x1/x2, lie on the
+# curve of sharpness n; positive below that n and negative above it
+proc modelfit::knee_residual {n r1 r2 ratio} {
+    return [expr {log(pow($r1, $n) - 1) - log(pow($r2, $n) - 1) - $n * log($ratio)}]
+}
+
+# ----------------------------------------------------------------------------
+# Spread and tuning
+# ----------------------------------------------------------------------------
+
+# Sample standard deviation
+proc modelfit::sigma {values} {
+    if {[llength $values] < 2} {
+        error "a sigma needs two values or more, got [llength $values]"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number $value]}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ([llength $values] - 1))}]
+}
+
+# The code that automatic tuning settles on: the replica flips midway
+# between two codes, so the node capacitance c_fixed + code c_unit nearest
+# gm / (2 pi fclk / 20) wins, within 0 to top.
+proc modelfit::tuned_code {gm c_fixed c_unit fclk top} {
+    foreach value [list $gm $c_fixed $c_unit $fclk] {
+        if {[catch {number $value}] || $value <= 0} {
+            error "tuned code needs positive figures, got $value"
+        }
+    }
+    set target [expr {$gm / (2 * acos(-1) * $fclk / 20)}]
+    set code [expr {int(floor(($target - $c_fixed) / $c_unit + 0.5))}]
+    return [expr {min(max($code, 0), $top)}]
 }
 
 # Absolute error of a model figure against its reference, in %
