@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] testbench.tcl]
 
 set dir [tb::env SIGNOFF_DIR]
 
-# output, the cell it feeds in thesk_core
+# output, the cell it feeds in thesk_core; ib6 and ib7 with the tuner on
 set outputs {
     ib0 thesk_gm
     ib1 thesk_gm
@@ -14,6 +14,8 @@ set outputs {
     ib3 thesk_gm_q
     ib4 thesk_cmfb
     ib5 thesk_cmfb
+    ib6 thesk_gm
+    ib7 thesk_cmfb
 }
 
 # PD release and averaging window
@@ -75,11 +77,14 @@ vddio    vddio   0 {vdd}
 * Power-down released through kit cells
 * ----------------------------------------------------------------------------
 [tb::running_controls $tb::code_nominal $pd]
+vtune     tune_src 0 {vdd}
+xinv_tune tune_src 0 0 vddio vddio tuneb sky130_fd_sc_hd__inv_2
+xbuf_tune tune_src 0 0 vddio vddio tune  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Bias cell and its loads
 * ----------------------------------------------------------------------------
-xdut     vdd 0 pd pdb rst [dict keys $outputs] thesk_bias
+xdut     vdd 0 pd pdb rst [dict keys $outputs] tune tuneb thesk_bias
 $loads
 .save [lmap {line cell} $outputs {string cat i(vsense_$line)}]
 .control

@@ -27,6 +27,10 @@ C {opin.sym} -700 -530 0 0 {name=p8 lab=ib2}
 C {opin.sym} -700 -500 0 0 {name=p9 lab=ib3}
 C {opin.sym} -700 -470 0 0 {name=p10 lab=ib4}
 C {opin.sym} -700 -440 0 0 {name=p11 lab=ib5}
+C {opin.sym} -700 -410 0 0 {name=p12 lab=ib6}
+C {opin.sym} -700 -380 0 0 {name=p13 lab=ib7}
+C {ipin.sym} -700 -340 0 0 {name=p14 lab=tune}
+C {ipin.sym} -700 -310 0 0 {name=p15 lab=tuneb}
 
 T {Beta multiplier} -20 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 L=4 W=4 nf=1 mult=1
@@ -628,3 +632,123 @@ C {lab_pin.sym} 4100 100 0 0 {name=ls125 lab=vbo}
 C {lab_pin.sym} 4140 70 0 1 {name=ls126 lab=slew3}
 C {lab_pin.sym} 4140 130 0 1 {name=ls127 lab=vss}
 C {lab_pin.sym} 4140 100 0 1 {name=ls128 lab=vss}
+T {Tuner lines} 2300 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 620 0 0 {name=MN24 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 620 0 0 {name=l301 lab=vcn}
+C {lab_pin.sym} 2420 590 0 1 {name=l302 lab=ib6}
+C {lab_pin.sym} 2420 620 0 1 {name=l303 lab=vss}
+N 2420 650 2420 730 {lab=sink6}
+C {lab_pin.sym} 2420 650 0 1 {name=l304 lab=sink6}
+T {W/L 4/1 cascode} 2510 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 760 0 0 {name=MN26 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 760 0 0 {name=l305 lab=vbo}
+C {lab_pin.sym} 2420 760 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 2420 790 0 1 {name=l307 lab=enable6}
+T {W/L 4/4, copy of MN4} 2510 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MEN6 L=0.5 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 900 0 0 {name=l347 lab=tune}
+C {lab_pin.sym} 2420 870 0 1 {name=l348 lab=enable6}
+C {lab_pin.sym} 2420 930 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 2420 900 0 1 {name=l350 lab=vss}
+T {W/L 16/0.5, opens the line while tune is low} 2490 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 620 0 0 {name=MN25 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 620 0 0 {name=l308 lab=vcn}
+C {lab_pin.sym} 2820 590 0 1 {name=l309 lab=ib7}
+C {lab_pin.sym} 2820 620 0 1 {name=l310 lab=vss}
+N 2820 650 2820 730 {lab=sink7}
+C {lab_pin.sym} 2820 650 0 1 {name=l311 lab=sink7}
+T {W/L 4/1 cascode} 2910 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 760 0 0 {name=MN27 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 760 0 0 {name=l312 lab=vbo}
+C {lab_pin.sym} 2820 760 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 2820 790 0 1 {name=l314 lab=enable7}
+T {W/L 4/4, copy of MN4} 2910 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MEN7 L=0.5 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 900 0 0 {name=l351 lab=tune}
+C {lab_pin.sym} 2820 870 0 1 {name=l352 lab=enable7}
+C {lab_pin.sym} 2820 930 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 2820 900 0 1 {name=l354 lab=vss}
+T {W/L 16/0.5, opens the line while tune is low} 2890 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 400 0 0 {name=MDA6 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 400 0 0 {name=l315 lab=ib6}
+C {lab_pin.sym} 2740 370 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 2740 430 0 1 {name=l317 lab=settled6_mid}
+C {lab_pin.sym} 2740 400 0 1 {name=l318 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 400 0 0 {name=MDB6 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 400 0 0 {name=l319 lab=ib6}
+C {lab_pin.sym} 2940 370 0 1 {name=l320 lab=settled6_mid}
+C {lab_pin.sym} 2940 430 0 1 {name=l321 lab=settled6}
+C {lab_pin.sym} 2940 400 0 1 {name=l322 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 400 0 0 {name=MRF6 L=8 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 400 0 0 {name=l323 lab=vbo}
+C {lab_pin.sym} 3140 370 0 1 {name=l324 lab=settled6}
+C {lab_pin.sym} 3140 430 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 3140 400 0 1 {name=l326 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCL6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 400 0 0 {name=l327 lab=tuneb}
+C {lab_pin.sym} 3340 370 0 1 {name=l328 lab=settled6}
+C {lab_pin.sym} 3340 430 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 3340 400 0 1 {name=l330 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 400 0 0 {name=MIP6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 400 0 0 {name=l331 lab=settled6}
+C {lab_pin.sym} 3540 370 0 1 {name=l332 lab=vdd}
+C {lab_pin.sym} 3540 430 0 1 {name=l333 lab=slewing6}
+C {lab_pin.sym} 3540 400 0 1 {name=l334 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 400 0 0 {name=MIN6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3700 400 0 0 {name=l335 lab=settled6}
+C {lab_pin.sym} 3740 370 0 1 {name=l336 lab=slewing6}
+C {lab_pin.sym} 3740 430 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 3740 400 0 1 {name=l338 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 400 0 0 {name=MSW6 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 400 0 0 {name=l339 lab=slewing6}
+C {lab_pin.sym} 3940 370 0 1 {name=l340 lab=ib6}
+C {lab_pin.sym} 3940 430 0 1 {name=l341 lab=slew6}
+C {lab_pin.sym} 3940 400 0 1 {name=l342 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 400 0 0 {name=MBS6 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 400 0 0 {name=l343 lab=vbo}
+C {lab_pin.sym} 4140 370 0 1 {name=l344 lab=slew6}
+C {lab_pin.sym} 4140 430 0 1 {name=l345 lab=enable6}
+C {lab_pin.sym} 4140 400 0 1 {name=l346 lab=vss}
+T {replica stack at a quarter of the gm bias density} 2740 440 0 0 0.2 0.2 {}

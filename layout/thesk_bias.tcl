@@ -33,6 +33,9 @@ foreach line $outputs {
     if {[dict exists $devices XMDA$index]} {lappend slews $index}
 }
 
+# The tuner's lines open at a switch under their sinks.
+set enables [lsort [dict keys [dict filter $devices key XMEN*]]]
+
 # The reference stack (XMN3 over XMN4) sits in the middle of the output rows,
 # so that a gradient along a row moves the reference and the outputs alike.
 proc around {middle names} {
@@ -74,7 +77,7 @@ set output_rows [list \
     [list tap dummy:XMN3 {*}[around XMN3 $cascodes] dummy:XMN3 tap] \
     [list tap dummy:XMN4 {*}[around XMN4 $sinks] dummy:XMN4 tap] \
     [list tap {*}[slew_devices {XMRF XMCL XMIN} $slews] tap] \
-    [list tap {*}[slew_devices {XMSW XMBS} $slews] tap] \
+    [list tap {*}[slew_devices {XMSW XMBS} $slews] {*}$enables tap] \
 ]
 
 # ----------------------------------------------------------------------------
@@ -122,7 +125,7 @@ if {[info exists ::env(LAYOUT_BLOCK)]} {
 
 load thesk_bias
 
-set track_order {vdd rst pd pdb vss vcn vbo vss ib0 ib1 ib2 ib3 ib4 ib5 vss}
+set track_order {vdd rst pd pdb tune tuneb vss vcn vbo vss ib0 ib1 ib2 ib3 ib4 ib5 vss ib6 ib7 vss}
 set track_y [track_rows $track_order]
 set channel_height [track_height $track_order]
 
