@@ -8,7 +8,7 @@ BUILD    := build
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
-DECKS    := offset supply powerdown cmfb gmcell
+DECKS    := offset cmfb gmcell
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists decks check test crossings datasheet clean

@@ -34,43 +34,6 @@ print vos_mv
 "
 
 # ----------------------------------------------------------------------------
-# Supply currents, averaged over the last 10 us of a transient
-# ----------------------------------------------------------------------------
-# The sequencer runs as the flow's synthesised kit cells on vdd, so the
-# current of its flip-flops and buffers is part of both figures. RST and
-# READY are printed at the end of each run, and the running deck also prints
-# when they switch.
-proc current_deck {name title figure stop pd {events ""}} {
-    deck $name $title "[tb::levels][tb::sequencer_gates]
-[tb::fixture -pd $pd -rst gates]
-.save i(vdd) v(rst) v(ready)
-
-* The sequencer's flip-flops are kit transistors without junction areas, so
-* their latch nodes hold almost no charge. At reltol 1e-3 to 1e-4 a time point
-* could settle a latch in the wrong state, and the counter lost or repeated
-* counts, so the tolerance is tightened until it counts at tt and ff_hot.
-.options reltol=1e-5
-.control
-tran 50n ${stop}u
-meas tran average avg i(vdd) from=[expr {$stop - 10}]u to=${stop}u
-let $figure = -1e6*average
-print $figure
-meas tran rst_end find v(rst) at=${stop}u
-meas tran ready_end find v(ready) at=${stop}u
-$events.endc
-"
-}
-
-# running at code 6, after PD is released and the sequencer has freed RST
-current_deck supply "Thesk supply current, running" idd_ua 60 {pwl(0 {vdd} 1u {vdd} 1.005u 0)} \
-    "meas tran rst_fall when v(rst)=0.9 fall=1
-meas tran ready_rise when v(ready)=0.9 rise=1
-"
-
-# PD held high, so the sequencer holds RST high and READY low
-current_deck powerdown "Thesk power-down current" ipd_ua 30 {{vdd}}
-
-# ----------------------------------------------------------------------------
 # Common-mode loops of both integrators, codes 0 and 15
 # ----------------------------------------------------------------------------
 # thesk_core joins cmo and cmc, so this bench builds the filter from its
@@ -110,7 +73,7 @@ xt1buf   t1       0 0 vdd vdd t1_buf   sky130_fd_sc_hd__buf_1
 xt2buf   t2       0 0 vdd vdd t2_buf   sky130_fd_sc_hd__buf_1
 xt3buf   t3       0 0 vdd vdd t3_buf   sky130_fd_sc_hd__buf_1
 xbias    vdd 0 pd_buf pdb_buf rst_buf ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cmfb_b
-+ thesk_bias
++ ib_tune ib_tune_cmfb 0 vdd thesk_bias
 xinta    vdd 0 inp inn outn outp v1p v1n vcm cmo_a cmc_a
 + ib_gm1 ib_gm2 ib_cmfb_a pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_a
@@ -215,7 +178,7 @@ vdd      vdd     0 {vdd}
 vpdb     pdb     0 {vdd}
 vcm      vcm     0 0.6
 xbias    vdd 0 0 pdb 0 ib_unit ib_damping ib_cmfb_unit ib_cmfb_damping vdd vdd
-+ thesk_bias
++ vdd vdd 0 vdd thesk_bias
 vin_dm   in_dm   0 dc 0 ac 1
 ein_p    inp     vcm in_dm 0  0.5
 ein_n    inn     vcm in_dm 0 -0.5

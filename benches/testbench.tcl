@@ -25,7 +25,7 @@ proc tb::levels {{root {$ROOT}}} {
         close $in
     }
     set text ""
-    foreach level {thesk_integ_a thesk_integ_b thesk_core} {
+    foreach level {thesk_integ_a thesk_integ_b thesk_tune thesk_core} {
         # a drawn level comes extracted from signoff
         if {[regexp -line -nocase "^\\.subckt\\s+$level\\s" $supplied]} continue
         append text ".include $root/spice/$level.spice\n"
@@ -89,6 +89,14 @@ xinv_rst rst_src 0 0 vddio vddio rstb sky130_fd_sc_hd__inv_2
 xbuf_rst rst_src 0 0 vddio vddio rst  sky130_fd_sc_hd__buf_2"
 }
 
+# Delay, edges, width and period of a clock source, in ns: the first rising
+# edge half a period in, with 3 ns edges
+proc tb::clock_pulse {frequency} {
+    set period [expr {1e9 / $frequency}]
+    set half [expr {$period / 2}]
+    return [format "%gn 3n 3n %gn %gn" $half [expr {$half - 3}] $period]
+}
+
 # Core and bench-driver supplies, and the vcm pin behind 10 kOhm from vcm_src
 proc tb::supplies {{supply {{vdd}}} {io {{vdd}}}} {
     return "vdd      vdd     0 $supply
@@ -126,9 +134,14 @@ proc tb::integrator_on_sinks {name cell nets} {
 #                  and "gates" its synthesised kit cells
 #   -supply SPEC   core supply value (default {vdd})
 #   -io SPEC       bench driver supply value (default {vdd})
+#   -auto SPEC     AUTO source value (default: low); the tuner acts only with
+#                  the sequencer, and is held off and in reset otherwise
+#   -clock HZ      sequencer clock frequency (default 2 MHz)
+#   -sequencer NET supply net of the sequencer and its buffers (default vdd)
 proc tb::fixture {args} {
     variable code_nominal
-    array set opt {-input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}}}
+    array set opt {-input {dc 0 ac 1} -pd 0 -rst 0 -supply {{vdd}} -io {{vdd}} -auto 0
+        -clock 2e6 -sequencer vdd}
     set opt(-code) $code_nominal
     array set opt $args
     set text "
@@ -153,16 +166,19 @@ rin_n    inn_src inn 1k
 vpd      pd_src  0 $opt(-pd)
 rpd      pd_src  pd_in 1k
 xbuf_pd  pd_in   0 0 vddio vddio pd sky130_fd_sc_hd__buf_2
+vauto    auto_src 0 $opt(-auto)
+xbuf_aut auto_src 0 0 vddio vddio auto sky130_fd_sc_hd__buf_1
 "
     if {$opt(-rst) in {sequencer gates}} {
         set sequencer [expr {$opt(-rst) eq "gates" ? "thesk_seq_gates_io" : "thesk_seq_io"}]
         append text "
 * ----------------------------------------------------------------------------
-* Wake-up sequencer on a 2 MHz clock
+* Wake-up sequencer on its clock
 * ----------------------------------------------------------------------------
-vclk     clk_src 0 pulse(0 {vdd} 250n 3n 3n 247n 500n)
+vclk     clk_src 0 pulse(0 {vdd} [clock_pulse $opt(-clock)])
 rclk     clk_src clk 1k
-xseq     vdd     0 clk pd_in rst ready $sequencer
+xseq     $opt(-sequencer) 0 clk pd_in auto fast rst ready tune trst tclk
++ tuned0 tuned1 tuned2 tuned3 $sequencer
 cready   ready   0 20f
 "
     } else {
@@ -170,15 +186,30 @@ cready   ready   0 20f
 vrst     rst_src 0 $opt(-rst)
 rrst     rst_src rst_in 1k
 xbuf_rst rst_in  0 0 vddio vddio rst sky130_fd_sc_hd__buf_2
+
+* tuner off and its node in reset, as the sequencer leaves them with AUTO low
+vtune    tune    0 0
+vtrst    trst    0 {vdd}
+vtclk    tclk    0 0
+vtuned0  tuned0  0 0
+vtuned1  tuned1  0 0
+vtuned2  tuned2  0 0
+vtuned3  tuned3  0 0
 "
     }
     append text "
 * ----------------------------------------------------------------------------
 * Macro and its loads
 * ----------------------------------------------------------------------------
-xcore    vdd 0 inp inn outp outn vcm pd rst [trim_pins] thesk_core
+xcore    vdd 0 inp inn outp outn vcm pd rst auto tuned0 tuned1 tuned2 tuned3
++ code0 code1 code2 code3 tune trst tclk fast [trim_pins] thesk_core
 cload_p  outp 0 1p
 cload_n  outn 0 1p
+cfast    fast 0 20f
+ccode0   code0 0 20f
+ccode1   code1 0 20f
+ccode2   code2 0 20f
+ccode3   code3 0 20f
 "
     return $text
 }
@@ -413,3 +444,154 @@ $control
 "
 }
 
+
+# ----------------------------------------------------------------------------
+# Wake-up records
+# ----------------------------------------------------------------------------
+# Columns of a wrdata file with a single time scale, as lists: time first.
+# An unreadable line, a wrong column count or a record that stops short of
+# STOP fails.
+proc tb::read_columns {path count stop} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set columns [lrepeat $count {}]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != $count || ![string is double -strict [lindex $line 0]]} {
+            error "unreadable line in $path: $line"
+        }
+        for {set column 0} {$column < $count} {incr column} {
+            lset columns $column end+1 [lindex $line $column]
+        }
+    }
+    if {![llength [lindex $columns 0]] || [lindex $columns 0 end] < $stop * 0.999} {
+        error "the transient record in $path ends before $stop s"
+    }
+    return $columns
+}
+
+# Mean output over the SETTLE window before END
+proc tb::settled_mean {times outputs end settle} {
+    set sum 0.0
+    set count 0
+    foreach time $times output $outputs {
+        if {$time > $end - $settle && $time <= $end} {
+            set sum [expr {$sum + $output}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no samples before $end s"
+    }
+    return [expr {$sum / $count}]
+}
+
+# READY's first rise after RELEASE in us, the samples outside the BAND from
+# that rise to END, and the settled output
+proc tb::wake_phase {times outputs readys release end settle band vdd} {
+    set target [settled_mean $times $outputs $end $settle]
+    set rise ""
+    set exits 0
+    foreach time $times output $outputs ready $readys {
+        if {$time <= $release || $time > $end} continue
+        if {$rise eq "" && $ready > 0.5 * $vdd} {
+            set rise $time
+        }
+        if {$rise ne "" && abs($output - $target) > $band * abs($target)} {
+            incr exits
+        }
+    }
+    if {$rise eq ""} {
+        error "READY never rose after the release at $release s"
+    }
+    return [list [expr {($rise - $release) * 1e6}] $exits $target]
+}
+
+# ----------------------------------------------------------------------------
+# Supply currents
+# ----------------------------------------------------------------------------
+# The routed sequencer's flip-flops lose counts at the default tolerance, and
+# with the analog core beside them at reltol 1e-5 a run takes over half an
+# hour, so the current is taken in two runs on the same stimulus: the macro
+# with the co-simulated sequencer off its supply, then the routed gates with
+# their kit buffers alone at reltol 1e-4, loaded by the core's control
+# inputs. FIGURE is the sum, in uA, averaged over the last WINDOW us of STOP
+# us. The gates' RST and READY must end where the co-simulated sequencer's do
+# and, with EVENTS, switch with them, so a lost count fails the bench.
+proc tb::supply_current {dir figure stop window pd events} {
+    variable root
+    set from [expr {$stop - $window}]u
+    set deck "* macro current with the sequencer off its supply
+.include [env SIGNOFF_HEADER]
+.include [env SIGNOFF_NETLIST]
+[levels $root][sequencer $root]
+[fixture -pd $pd -rst sequencer -sequencer vddio]
+.save i(vdd) v(rst) v(ready)
+.control
+tran 50n ${stop}u
+meas tran average avg i(vdd) from=$from to=${stop}u
+[edge_measures $stop $events].endc
+.end
+"
+    set macro [ngspice [write [file join $dir macro.sp] $deck]]
+
+    set deck "* routed sequencer gates and their buffers alone
+.include [env SIGNOFF_HEADER]
+.include [env SIGNOFF_NETLIST]
+[sequencer_gates $root]
+[supplies]
+vclk     clk_src 0 pulse(0 {vdd} [clock_pulse 2e6])
+rclk     clk_src clk 1k
+vpd      pd_src  0 $pd
+rpd      pd_src  pd_in 1k
+vauto    auto_src 0 0
+xbuf_aut auto_src 0 0 vddio vddio auto sky130_fd_sc_hd__buf_1
+xseq     vdd 0 clk pd_in auto 0 rst ready tune trst tclk code0 code1 code2 code3
++ thesk_seq_gates_io
+
+* loads as in thesk_core
+xrst     rst   0 0 vddio vddio rst_load   sky130_fd_sc_hd__inv_2
+xtune    tune  0 0 vddio vddio tune_load  sky130_fd_sc_hd__inv_2
+xtrst    trst  0 0 vddio vddio trst_load  sky130_fd_sc_hd__inv_2
+xtclk    tclk  0 0 vddio vddio tclk_load  sky130_fd_sc_hd__buf_1
+[join [lmap bit {0 1 2 3} {format "xcode%s   0 code%s 0 0 0 vddio vddio code%s_load sky130_fd_sc_hd__mux2_1" $bit $bit $bit}] \n]
+cready   ready 0 20f
+.options reltol=1e-4
+.save i(vdd) v(rst) v(ready)
+.control
+tran 50n ${stop}u
+meas tran average avg i(vdd) from=$from to=${stop}u
+[edge_measures $stop $events].endc
+.end
+"
+    set gates [ngspice [write [file join $dir gates.sp] $deck]]
+
+    set names {rst_end ready_end}
+    if {$events} {lappend names rst_fall ready_rise}
+    foreach name $names {
+        set at_macro [value $macro $name]
+        set at_gates [value $gates $name]
+        if {abs($at_macro - $at_gates) > ($name in {rst_end ready_end} ? 0.2 : 20e-9)} {
+            error "the routed gates give $name = $at_gates, the co-simulated sequencer $at_macro"
+        }
+    }
+    set macro_ua [expr {-1e6 * [value $macro average]}]
+    set gates_ua [expr {-1e6 * [value $gates average]}]
+    puts [format "macro_ua = %.4g" $macro_ua]
+    puts [format "gates_ua = %.4g" $gates_ua]
+    puts [format "%s = %.4g" $figure [expr {$macro_ua + $gates_ua}]]
+}
+
+# RST and READY at the end and, where the sequence runs, when they switch
+proc tb::edge_measures {stop events} {
+    set text "meas tran rst_end find v(rst) at=${stop}u
+meas tran ready_end find v(ready) at=${stop}u
+"
+    if {$events} {
+        append text "meas tran rst_fall when v(rst)=0.9 fall=1
+meas tran ready_rise when v(ready)=0.9 rise=1
+"
+    }
+    return $text
+}

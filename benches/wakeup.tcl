@@ -40,66 +40,11 @@ tb::ngspice [tb::write [file join $dir wakeup.sp] $deck]
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
-set in [open $data]
-set times {}
-set outputs {}
-set readys {}
-foreach line [split [read $in] \n] {
-    if {[string trim $line] eq ""} continue
-    if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]} {
-        error "unreadable line in $data: $line"
-    }
-    lassign $line time output ready
-    lappend times $time
-    lappend outputs $output
-    lappend readys $ready
-}
-close $in
-if {[lindex $times end] < $stop * 0.999} {
-    error "the transient record ends at [lindex $times end] s"
-}
-
+lassign [tb::read_columns $data 3 $stop] times outputs readys
 set vdd [tb::env SIGNOFF_VDD]
 
-# mean output over the last settle window before a time
-proc final {times outputs end settle} {
-    set sum 0.0
-    set count 0
-    foreach time $times output $outputs {
-        if {$time > $end - $settle && $time <= $end} {
-            set sum [expr {$sum + $output}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        error "no samples before $end s"
-    }
-    return [expr {$sum / $count}]
-}
-
-# READY's first rise after a release, and the samples out of the 1 % band
-# from that rise to the end of the phase
-proc phase {times outputs readys release end settle band vdd} {
-    set target [final $times $outputs $end $settle]
-    set rise ""
-    set exits 0
-    foreach time $times output $outputs ready $readys {
-        if {$time <= $release || $time > $end} continue
-        if {$rise eq "" && $ready > 0.5 * $vdd} {
-            set rise $time
-        }
-        if {$rise ne "" && abs($output - $target) > $band * abs($target)} {
-            incr exits
-        }
-    }
-    if {$rise eq ""} {
-        error "READY never rose after the release at $release s"
-    }
-    return [list [expr {($rise - $release) * 1e6}] $exits $target]
-}
-
-lassign [phase $times $outputs $readys $release_1 $end_1 $settle $band $vdd] wake_1 exits_1 final_1
-lassign [phase $times $outputs $readys $release_2 $stop  $settle $band $vdd] wake_2 exits_2 final_2
+lassign [tb::wake_phase $times $outputs $readys $release_1 $end_1 $settle $band $vdd] wake_1 exits_1 final_1
+lassign [tb::wake_phase $times $outputs $readys $release_2 $stop  $settle $band $vdd] wake_2 exits_2 final_2
 
 puts "trim_code = $code"
 puts [format "wake_us = %.3f" $wake_1]

@@ -2,7 +2,8 @@
 * thesk_core.spice             Thesk biquad with bias and control buffers
 * ============================================================================
 
-.subckt thesk_core vdd vss inp inn outp outn vcm pd rst t0 t1 t2 t3
+.subckt thesk_core vdd vss inp inn outp outn vcm pd rst auto tuned0 tuned1 tuned2 tuned3
++ code0 code1 code2 code3 tune trst tclk fast t0 t1 t2 t3
 
 * ----------------------------------------------------------------------------
 * Control buffers
@@ -14,16 +15,33 @@ xpdbuf  pdb_buf vss vss vdd vdd pd_buf  sky130_fd_sc_hd__inv_2
 xrstinv rst     vss vss vdd vdd rst_mid  sky130_fd_sc_hd__inv_2
 xrstbuf rst_mid vss vss vdd vdd rst_buf  sky130_fd_sc_hd__inv_2
 xrstinb rst_buf vss vss vdd vdd rstb_buf sky130_fd_sc_hd__inv_2
-xt0buf  t0      vss vss vdd vdd t0_buf  sky130_fd_sc_hd__buf_1
-xt1buf  t1      vss vss vdd vdd t1_buf  sky130_fd_sc_hd__buf_1
-xt2buf  t2      vss vss vdd vdd t2_buf  sky130_fd_sc_hd__buf_1
-xt3buf  t3      vss vss vdd vdd t3_buf  sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Bank code, TRIM or the tuned code
+* ----------------------------------------------------------------------------
+xc0mux  t0 tuned0 auto vss vss vdd vdd code0 sky130_fd_sc_hd__mux2_1
+xc1mux  t1 tuned1 auto vss vss vdd vdd code1 sky130_fd_sc_hd__mux2_1
+xc2mux  t2 tuned2 auto vss vss vdd vdd code2 sky130_fd_sc_hd__mux2_1
+xc3mux  t3 tuned3 auto vss vss vdd vdd code3 sky130_fd_sc_hd__mux2_1
+xt0buf  code0   vss vss vdd vdd t0_buf  sky130_fd_sc_hd__buf_1
+xt1buf  code1   vss vss vdd vdd t1_buf  sky130_fd_sc_hd__buf_1
+xt2buf  code2   vss vss vdd vdd t2_buf  sky130_fd_sc_hd__buf_1
+xt3buf  code3   vss vss vdd vdd t3_buf  sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Tuner controls
+* ----------------------------------------------------------------------------
+xtuninv tune     vss vss vdd vdd tuneb_buf sky130_fd_sc_hd__inv_2
+xtunbuf tuneb_buf vss vss vdd vdd tune_buf sky130_fd_sc_hd__inv_2
+xtrsinv trst     vss vss vdd vdd trstb_buf sky130_fd_sc_hd__inv_2
+xtrsbuf trstb_buf vss vss vdd vdd trst_buf sky130_fd_sc_hd__inv_2
+xtclbuf tclk     vss vss vdd vdd tclk_buf  sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
 xbias vdd vss pd_buf pdb_buf rst_buf ib_gm1 ib_gm2 ib_gm4 ib_gm3 ib_cmfb_a ib_cmfb_b
-+ thesk_bias
++ ib_tune ib_tune_cmfb tune_buf tuneb_buf thesk_bias
 
 * ----------------------------------------------------------------------------
 * Integrators
@@ -35,6 +53,12 @@ xinta vdd vss inp inn outn outp v1p v1n vcm cm_a cm_a
 xintb vdd vss v1p v1n outn outp outp outn vcm cm_b cm_b
 + ib_gm4 ib_gm3 ib_cmfb_b pd_buf pdb_buf rst_buf rstb_buf t0_buf t1_buf t2_buf t3_buf
 + thesk_integ_b
+
+* ----------------------------------------------------------------------------
+* Tuner, a replica of V1
+* ----------------------------------------------------------------------------
+xtune vdd vss vcm ib_tune ib_tune_cmfb tune_buf tuneb_buf trst_buf trstb_buf tclk_buf
++ t0_buf t1_buf t2_buf t3_buf fast thesk_tune
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -58,5 +82,7 @@ cw_ib4   ib_gm4    vss 20f
 cw_ib3   ib_gm3    vss 20f
 cw_ibca  ib_cmfb_a vss 20f
 cw_ibcb  ib_cmfb_b vss 20f
+cw_ibt   ib_tune   vss 20f
+cw_ibtc  ib_tune_cmfb vss 20f
 
 .ends thesk_core
