@@ -19,11 +19,13 @@ gates: $(GATES_SPICE)
 # Stock flow to the final routed netlist
 # ----------------------------------------------------------------------------
 # The routed netlist holds the clock-tree, port and hold buffers that
-# synthesis alone lacks, and the macro holds the same block.
+# synthesis alone lacks, and the macro holds the same block. The flow's own
+# make runs one job at a time, because a parallel make above it skips its
+# floorplan step.
 $(GATES_VERILOG): rtl/thesk_seq.sv flow/config.mk flow/constraint.sdc flow/rules.mk
 	rm -rf $(GATES_BUILD)/orfs
 	@mkdir -p $(GATES_BUILD)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  PDK_ROOT=$(PDK_ROOT) WORK_HOME=$(CURDIR)/$(GATES_BUILD)/orfs FLOW_VARIANT=base \
 	  NUM_CORES=2 finish \
 	  > $(GATES_BUILD)/flow.log 2>&1 || { tail -n 30 $(GATES_BUILD)/flow.log; exit 1; }

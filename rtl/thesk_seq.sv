@@ -36,6 +36,10 @@ module thesk_seq #(
   localparam logic [WIDTH-1:0] TUNED_RST_END   = WIDTH'(TUNED_RST - 1);
   localparam logic [WIDTH-1:0] TUNED_READY_END = WIDTH'(LAST - 1);
 
+  // The code rests at mid-range, the first trial's value, so that the banks
+  // with AUTO high wake up near their tuned value.
+  localparam logic [3:0] IDLE_CODE = 4'b1000;
+
   localparam logic [STEP_WIDTH-1:0] RESET_STEP    = STEP_WIDTH'(1);
   localparam logic [STEP_WIDTH-1:0] COMPARE_STEP  = STEP_WIDTH'(TRIAL_CYCLES - 1);
   localparam logic [STEP_WIDTH-1:0] DECISION_STEP = STEP_WIDTH'(TRIAL_CYCLES);
@@ -95,7 +99,7 @@ module thesk_seq #(
       tune  <= 1'b0;
       trst  <= 1'b1;
       tclk  <= 1'b0;
-      code  <= '0;
+      code  <= IDLE_CODE;
       trial <= '0;
       step  <= '0;
     end else if (counting && auto_mode) begin

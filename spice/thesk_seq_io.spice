@@ -33,11 +33,11 @@ afast_in [%vd(fast_buf vss)] [fast_d] thesk_seq_adc
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-* Most significant bit first. RST and TRST leave the wrapper inverted and the
-* ~ restores them, so the operating point, taken before any event, has both
-* high.
+* Most significant bit first. RST, TRST and the code's top bit leave the
+* wrapper inverted and the ~ restores them, so the operating point, taken
+* before any event, has RST and TRST high and the code at its idle 8.
 aseq [pd_d clk_d auto_d fast_d]
-+ [ready_d ~rst_d tune_d ~trst_d tclk_d code3_d code2_d code1_d code0_d]
++ [ready_d ~rst_d tune_d ~trst_d tclk_d ~code3_d code2_d code1_d code0_d]
 + thesk_seq_cosim
 
 * ----------------------------------------------------------------------------

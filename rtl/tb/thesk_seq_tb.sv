@@ -16,6 +16,7 @@ module thesk_seq_tb;
   localparam int  RST_EDGE         = SYNC_STAGES + RST_CYCLES;
   localparam int  READY_EDGE       = RST_EDGE + READY_CYCLES;
   localparam int  ENABLE_EDGE      = SYNC_STAGES + 1;
+  localparam logic [3:0] IDLE_CODE = 4'b1000;
   localparam int  TUNE_EDGE        = SYNC_STAGES + SETTLE_CYCLES;
   localparam int  TUNED_RST_EDGE   = TUNE_EDGE + BITS * TRIAL_CYCLES;
   localparam int  TUNED_READY_EDGE = TUNED_RST_EDGE + READY_CYCLES;
@@ -166,6 +167,7 @@ module thesk_seq_tb;
         RST_OUT:   return {3'b0, edge_number < RST_EDGE};
         READY_OUT: return {3'b0, edge_number >= READY_EDGE};
         TRST_OUT:  return 4'd1;
+        CODE_OUT:  return IDLE_CODE;
         default:   return 4'd0;
       endcase
     end
@@ -182,7 +184,7 @@ module thesk_seq_tb;
       TRST_OUT:  return {3'b0, !(tuning && step >= 2)};
       TCLK_OUT:  return {3'b0, tuning && step == TRIAL_CYCLES};
       default: begin
-        if (edge_number < TUNE_EDGE)       return 4'd0;
+        if (edge_number < TUNE_EDGE)       return IDLE_CODE;
         if (edge_number >= TUNED_RST_EDGE) return pattern;
         return (pattern & upper) | (4'b1000 >> trial);
       end
@@ -259,7 +261,7 @@ module thesk_seq_tb;
 
   function automatic bit outputs_cleared();
     return rst === 1'b1 && ready === 1'b0 && tune === 1'b0 && trst === 1'b1 &&
-           tclk === 1'b0 && code === 4'd0;
+           tclk === 1'b0 && code === IDLE_CODE;
   endfunction
 
   function automatic bit registers_cleared();
@@ -314,7 +316,7 @@ module thesk_seq_tb;
     #1;
     compare_traces(tuned, pattern, last_edge, after);
     if (rst !== 1'b0 || ready !== 1'b1 || tune !== 1'b0 || trst !== 1'b1 ||
-        tclk !== 1'b0 || code !== (tuned ? pattern : 4'd0))
+        tclk !== 1'b0 || code !== (tuned ? pattern : IDLE_CODE))
       note($sformatf("%s %0d edges after READY was due %s", outputs_text(), HOLD_EDGES, after));
   endtask
 
