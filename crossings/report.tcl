@@ -92,10 +92,12 @@ file.
 1 Crossings
 ===========
 
-Each corner below is run with the \`\`tone\`\`, \`\`ac\`\`, \`\`cmfb\`\` and
-\`\`startup\`\` benches. Names give the process, the supply and the
-temperature, and \`\`lowrc\`\` or \`\`highrc\`\` marks passives opposite to the
-process. Where a bench prints several values at a corner, the worst against
+Each corner below is run with the \`\`tone\`\`, \`\`ac\`\`, \`\`cmfb\`\`,
+\`\`startup\`\` and \`\`tune\`\` benches. Names give the process, the supply and
+the temperature, and \`\`lowrc\`\` or \`\`highrc\`\` marks passives opposite to
+the process. The two corners ending in \`\`clk1v8\`\` and \`\`clk2v2\`\` are the
+typical corner with CLK at 1.8 and 2.2 MHz, where the tuned cutoff must
+follow the clock (row auto_cutoff holds it within 10 % of CLK/20). Where a bench prints several values at a corner, the worst against
 the row's bounds is shown. A value in bold misses its row.
 
 "

@@ -130,10 +130,27 @@ test noise-blocks {devices fall into their blocks and types} -body {
         m.xcore.xintb.x17.msky130_fd_pr__pfet_01v8
         m.xcore.xintb.x203.msky130_fd_pr__pfet_01v8_lvt
         m.xcore.xbias.x5.msky130_fd_pr__nfet_01v8
+        m.xcore.xtune.xnode.xgm.xmb1.msky130_fd_pr__pfet_01v8
         m.xcore.xt3buf.x1.msky130_fd_pr__nfet_01v8
         m.xbuf_pd.x1.msky130_fd_pr__nfet_01v8
     } {list [datasheet::block $device] [datasheet::device_type $device]}
-} -result {{{thesk_integ_a (extracted)} res_high_po} {{thesk_integ_b (extracted)} pfet_01v8} {{thesk_integ_b (extracted)} pfet_01v8_lvt} {{thesk_bias (extracted)} nfet_01v8} {{control buffers} nfet_01v8} {{testbench drivers} nfet_01v8}}
+} -result {{{thesk_integ_a (extracted)} res_high_po} {{thesk_integ_b (extracted)} pfet_01v8} {{thesk_integ_b (extracted)} pfet_01v8_lvt} {{thesk_bias (extracted)} nfet_01v8} {thesk_tune pfet_01v8} {{control buffers} nfet_01v8} {{testbench drivers} nfet_01v8}}
+
+# ----------------------------------------------------------------------------
+# Figures printed more than once
+# ----------------------------------------------------------------------------
+
+test printed-all {every value under a name, in order, and no other name} -body {
+    datasheet::printed_all [write model.log "fc_error_pct = 0.3\nq_error_pct = 0.4\nfc_error_pct = -0.7\nfc_error_pct = 0.05\n"] fc_error_pct
+} -result {0.3 -0.7 0.05}
+
+test printed-all-missing {a name never printed is an error} -body {
+    datasheet::printed_all [write model.log "q_error_pct = 0.4\n"] fc_error_pct
+} -returnCodes error -match glob -result {*prints no fc_error_pct}
+
+test printed-all-garbled {a value that is not a number is an error} -body {
+    datasheet::printed_all [write model.log "fc_error_pct = n/a\n"] fc_error_pct
+} -returnCodes error -match glob -result {*not a number}
 
 # ----------------------------------------------------------------------------
 # Command

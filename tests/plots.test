@@ -217,6 +217,22 @@ test footnote-long {a run name beyond two footnote lines is an error} -body {
 # Run folders
 # ----------------------------------------------------------------------------
 
+# A wake-up with AUTO high: code 6 (bits 1 and 2) from 12 us, RST falling
+# at 17 us, READY rising at 33 us, one TCLK pulse at 10 us; the last row lies
+# beyond the plotted span
+proc tune_record {} {
+    set text ""
+    foreach time {0 1e-6 10e-6 10.5e-6 12e-6 17e-6 33e-6 48e-6} {
+        set high [expr {$time >= 12e-6 ? 1.8 : 0}]
+        set rst [expr {$time < 17e-6 ? 1.8 : 0}]
+        set ready [expr {$time >= 33e-6 ? 1.8 : 0}]
+        set tclk [expr {$time == 10e-6 ? 1.8 : 0}]
+        append text [format " %g %g %g %g 0 %g %g 0 1.8 %g 0 \n" $time \
+            [expr {$ready > 0 ? 0.2 : 0}] $ready $rst $high $high $tclk]
+    }
+    return $text
+}
+
 # A run folder with every file the plots read, THD worst at ss_hot
 proc make_run {folder} {
     file delete -force $folder
@@ -233,6 +249,7 @@ proc make_run {folder} {
         "# frequency_hz  total_v_rthz  thermal_v_rthz  flicker_v_rthz\n1 6e-6 1.6e-7 6e-6\n1e6 2e-6 2e-6 1e-7\n"
     write [file join $folder wakeup tt wakeup.txt] \
         " 0 0 0 \n 1e-6 0 0 \n 2e-5 0.2 1.8 \n 9e-5 0.2 1.8 \n"
+    write [file join $folder tune tt tune.txt] [tune_record]
     write [file join $folder values.csv] "row,where,value,unit,netlist
 thd,tt,-58.1,dBc,schematic
 thd,ss_cold,-57.0,dBc,schematic
@@ -245,7 +262,7 @@ thd,ff_hot,-56.3,dBc,schematic
 set run [file join $work run]
 set name "signoff run signoff/thesk.toml, test case"
 
-test run-complete {a complete run writes the four gnuplot inputs} -body {
+test run-complete {a complete run writes the five gnuplot inputs} -body {
     make_run $run
     set output [file join $work gp]
     file delete -force $output
@@ -254,7 +271,7 @@ test run-complete {a complete run writes the four gnuplot inputs} -body {
     if {$status != 0} {
         append notes "exit $status: $err"
     }
-    foreach plot {magnitude noise spectrum wakeup} {
+    foreach plot {magnitude noise spectrum wakeup tuning} {
         set path [file join $output $plot.gp]
         if {![file exists $path]} {
             append notes "no $plot.gp\n"
@@ -264,6 +281,18 @@ test run-complete {a complete run writes the four gnuplot inputs} -body {
     }
     return $notes
 } -result ""
+
+test run-code {the tuning plot reads CODE from its four bits} -body {
+    set text [slurp [file join $work gp tuning.gp]]
+    regexp {\$tuning << EOD\n(.*?)EOD} $text -> data
+    lmap line [split [string trim $data] \n] {lindex $line end}
+} -result {0 0 0 0 6 6 6}
+
+test run-traces {the tuning plot stacks FAST, TCLK, TRST, RST and READY} -body {
+    set text [slurp [file join $work gp tuning.gp]]
+    regexp {\$tuning << EOD\n(.*?)EOD} $text -> data
+    lrange [split [string trim $data] \n] 2 2
+} -result {{10 0 0 2.5 4 5.5 6 0}}
 
 test run-worst {the spectrum is taken at the corner of highest THD} -body {
     regexp {tone at (\w+),} [slurp [file join $work gp spectrum.gp]] -> corner
@@ -308,6 +337,7 @@ set spoilers [dict create \
     corner  {{file delete [file join $run ac ff_cold ac.txt]} "no file */ac/ff_cold/ac.txt"} \
     noise   {{file delete [file join $run noise tt noise_density.txt]} "no file */noise_density.txt"} \
     wakeup  {{file delete -force [file join $run wakeup]} "no file */wakeup/tt/wakeup.txt"} \
+    tune    {{file delete -force [file join $run tune]} "no file */tune/tt/tune.txt"} \
     values  {{file delete [file join $run values.csv]} "no file */values.csv"} \
     no-thd  {{write [file join $run values.csv] "row,where,value,unit,netlist\ngain,tt,0,dB,schematic\n"}
              "*values.csv holds no thd row"} \

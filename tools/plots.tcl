@@ -404,13 +404,94 @@ unset multiplot
     return $text
 }
 
+# A wake-up with AUTO high: the output, then RST, READY and the tuner's
+# controls as stacked logic traces, and the code on CODE[3:0]
+proc plots::tuning {run_folder png run} {
+    variable pd_release
+    variable wake_span
+    set path [file join $run_folder tune tt tune.txt]
+    set rows [table $path 11]
+    rising $path $rows
+    if {[lindex $rows end 0] < $wake_span} {
+        error "$path ends at [format %g [lindex $rows end 0]] s, before [format %g $wake_span] s"
+    }
+
+    # logic traces as 0 or 1 at half the supply, each raised by its row
+    set supply [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]
+    if {$supply <= 0} {
+        error "$path holds no high READY"
+    }
+    set lines {}
+    foreach row $rows {
+        lassign $row time output ready rst code0 code1 code2 code3 trst tclk fast
+        if {$time > $wake_span} break
+        set code 0
+        foreach bit {0 1 2 3} level [list $code0 $code1 $code2 $code3] {
+            if {$level > 0.5 * $supply} {incr code [expr {1 << $bit}]}
+        }
+        set traces {}
+        foreach level [list $fast $tclk $trst $rst $ready] offset {0 1.5 3 4.5 6} {
+            lappend traces [expr {$offset + ($level > 0.5 * $supply ? 1 : 0)}]
+        }
+        lappend lines [list [expr {$time * 1e6}] [expr {$output * 1e3}] {*}$traces $code]
+    }
+    set text [block tuning $lines]
+    set release [expr {$pd_release * 1e6}]
+    set span [expr {$wake_span * 1e6}]
+
+    set title "Wake-up with AUTO high at tt, 200 mV differential input"
+    append text [preamble $png $title $run]
+    append text "unset title
+set multiplot title [quote $title]
+set xrange \[0:$span\]
+set lmargin 10
+set rmargin 3
+set arrow 1 from $release, graph 0 to $release, graph 1 nohead dashtype 2 linecolor rgb '#808080'
+
+set tmargin 3
+set bmargin 0
+set size 1, 0.32
+set origin 0, 0.64
+set format x ''
+set ylabel 'Output (mV)'
+set key bottom right
+plot \$tuning using 1:2 with lines linewidth 1.5 linecolor rgb '#1f5fbf' title 'V(OUTP) - V(OUTN)'
+
+set tmargin 0.5
+set size 1, 0.22
+set origin 0, 0.42
+set ylabel 'CODE'
+set yrange \[-1:16\]
+set ytics 0, 5
+set key top left
+plot \$tuning using 1:8 with steps linewidth 1.5 linecolor rgb '#7f3fbf' title 'CODE\[3:0\]'
+
+set bmargin 5
+set size 1, 0.42
+set origin 0, 0
+set format x '%g'
+set xlabel 'Time (\u00b5s)'
+set ylabel ''
+set yrange \[-0.5:7.5\]
+set ytics ('FAST' 0.5, 'TCLK' 2, 'TRST' 3.5, 'RST' 5, 'READY' 6.5)
+unset key
+plot \$tuning using 1:3 with steps linewidth 1.2 linecolor rgb '#1f9f8f', \\
+     \$tuning using 1:4 with steps linewidth 1.2 linecolor rgb '#1f9f8f', \\
+     \$tuning using 1:5 with steps linewidth 1.2 linecolor rgb '#1f9f8f', \\
+     \$tuning using 1:6 with steps linewidth 1.2 linecolor rgb '#000000', \\
+     \$tuning using 1:7 with steps linewidth 1.2 linecolor rgb '#cf3f1f'
+unset multiplot
+"
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 proc plots::usage {} {
     return "usage: plots.tcl -run NAME \[-out DIR\] \[-work DIR\] \[-nodraw\]\
-\[-ac DIR\] \[-noise DIR\] \[-tone DIR\] \[-wakeup DIR\] \[RUN_FOLDER\]"
+\[-ac DIR\] \[-noise DIR\] \[-tone DIR\] \[-wakeup DIR\] \[-tune DIR\] \[RUN_FOLDER\]"
 }
 
 proc plots::main {arguments} {
@@ -422,7 +503,7 @@ proc plots::main {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
-            -run - -out - -work - -ac - -noise - -tone - -wakeup {
+            -run - -out - -work - -ac - -noise - -tone - -wakeup - -tune {
                 if {![llength $arguments]} {
                     error "$argument needs a value\n[usage]"
                 }
@@ -456,7 +537,8 @@ proc plots::main {arguments} {
 
     # Each plot may read its bench from its own folder while developing.
     set scripts {}
-    foreach {name bench file} {magnitude ac magnitude noise noise noise spectrum tone thd wakeup wakeup wakeup} {
+    foreach {name bench file} {magnitude ac magnitude noise noise noise spectrum tone thd wakeup wakeup wakeup
+            tuning tune tuning} {
         set folder [expr {[dict exists $options -$bench] ? [dict get $options -$bench] : $run_folder}]
         set png [file normalize [file join [dict get $options -out] plot_$file.png]]
         dict set scripts $name [list $png [$name $folder $png $run]]
