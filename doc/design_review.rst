@@ -5,7 +5,7 @@ Thesk design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work started, a second review added three cases later, and the drawn first integrator was reviewed before the rest of the core was drawn (section 7). Each finding below was worked through the plan with concrete numbers, and the fix went into the plan or the circuit. No limit was eased. The last column names the bench and row that shows the fix, or the pending key that stands for it while the part is not built.
+The plan was reviewed against the specification before design work started, a second review added three cases later, the drawn first integrator was reviewed before the rest of the core was drawn (section 7), and the plan of the automatic tuning was reviewed before it was built (section 8). Each finding below was worked through the plan with concrete numbers, and the fix went into the plan or the circuit. No limit was eased. The last column names the bench and row that shows the fix, or the pending key that stands for it while the part is not built.
 
 2 Findings of the first review
 ==============================
@@ -212,8 +212,8 @@ The first four rows are the findings of the design review's section on the drawn
      - rows cutoff and own row trim_room (at least 1 code at each end) at every corner, the ac bench's printed code
    * - The model had no trim pins, no offset spread and no output limit
      - moderate
-     - TRIM[3:0] is an input of ``model/thesk.va``, with C1 and C2 per code from the bank. The offset parameter's spread, the output limit and AUTO are not built in this step; they come with the automatic tuning
-     - model rows at the code that the ac bench finds, at every corner; the rest is pending key model-offset-limit
+     - TRIM[3:0] and AUTO are inputs of ``model/thesk.va``, with C1 and C2 per code from a fixed part and a unit measured in place at codes 0 and 15. The offset parameter's sigma is written beside it from 30 fixed-seed mismatch copies of the first integrator (2.775 mV at tt, against 2.69 mV from the offset bench's 30 samples), and the outputs are limited by a smooth function through the transistors' outputs for 0.5 V and 1.2 V differential inputs (580 mV at 1.2 V at tt). Section 8 gives the runs
+     - row model_cutoff at codes 0, 6 and 15 and own rows model_q, model_gain and model_noise at every corner; the model bench prints the limit and the offset sigma against the transistors'.
    * - The CMFB tail nodes floated in power-down, at a level set by how long the part had been down, and their turn-on step reached VCM through the reference pairs
      - moderate
      - Tail nodes clamped in power-down (the pair sources to VSS, the nodes between the tail devices to VDD, no path for current). Clamped, the step is larger, so the VCM track is shielded from the CMFB output and each reset cell's VCM decoupling is doubled to 5 pF (the design notes, section 4.3). ``vcm_wakeup`` before the clamp (commit 6e5bacf): 6.47 mV at tt, 2.67 mV at ss_cold, 5.32 mV at ss_hot, 12.51 mV at ff_cold and 9.76 mV at ff_hot; after (commit e7a8088): 4.07, 4.41, 4.92, 3.88 and 8.79 mV. Power-down current at ff_hot: 0.538 uA in the CI run of commit d50dfd4, before the second integrator and the bias were drawn, and 0.541 uA after the clamp (commit 4ad7a01)
@@ -246,3 +246,62 @@ The first four rows are the findings of the design review's section on the drawn
      - minor
      - None in this step; the q row's 15 % window holds at every corner and crossing (at most 0.7728)
      - row q at every corner and crossing, row gm_ratio of ``signoff/thesk_integ_b.toml``
+
+8 Review of the automatic tuning plan, and cases found building it
+==================================================================
+
+The plan of the automatic tuning against CLK was reviewed by reading it against the project as built, with its budgets worked by hand, before any of it was built. Its five findings and the cases found while building the tuner, the successive approximation and the model's new inputs are below. The tuner's figures are from ``signoff sim`` of the ``tune`` and ``tuner`` benches at the five corners and of 30 fixed-seed mismatch samples of the ``tuner`` bench at tt, on the working tree of this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A decision keeps its bit when the replica is fast, so the successive approximation truncates: one whole step off at worst, 14.3 % at code 0 of a 2 pF bank
+     - serious
+     - The replica's bank (``thesk_tunebank``) carries the node's switched units with a fixed part half a 1 pF step lighter than V1's load, so the code rounds; the banks have four bits. The tuned cutoff is 97.9 to 103.2 kHz at the five corners
+     - own rows auto_cutoff and tuner_cutoff at every corner, the tuned cutoff at every crossing and at CLK 1.8 and 2.2 MHz in ``make crossings``
+   * - The replica's own offset moves the decision: 2.5 % sigma at a 100 mV reference, which corner runs without mismatch never show
+     - serious
+     - Vref is 193 mV at tt (161 to 249 mV over the corners) from one string centred on VCM, and the tuned cutoff is run with mismatch: 30 samples at tt give 93.3 to 105.5 kHz for the mean plus and minus three sigma
+     - own statistical row tuner_cutoff_mismatch (mean plus and minus three sigma within 90 to 110 kHz)
+   * - A two-input comparator cannot compare a differential node with a differential reference, so the replica's common-mode error would move the decision by 4.8 %
+     - serious
+     - ``thesk_comp`` compares each side of the node with one side of the reference in two input pairs on tails of their own; its threshold moves at most 0.08 mV per mV of common mode in a scratch deck at tt, and its offset sigma is 2.1 mV over 30 samples, 0.9 % of the reference
+     - own rows auto_cutoff, tuner_cutoff and tuner_cutoff_mismatch
+   * - The replica had no bias line of its own, and sharing one halves both cells' current
+     - serious
+     - ``thesk_bias`` gains ib6 and ib7, each opened by a switch under its sink while TUNE is low; ib6 reads 2.507 uA at tt against 2.52 uA on ib0. The tuner's supply current after its last trial is 0.08 to 3.9 nA
+     - the bias bench's ib6 and ib7, own row tune_current at every corner
+   * - The macro's LVS reference and the supply decks' gates would be the synthesised sequencer, not the routed one
+     - serious
+     - ``make gates`` runs the stock flow to its final netlist, whose 137 cells include the clock-tree, port and hold buffers, and the supply and power-down benches simulate those gates; the macro's LVS comes with the drawn macro
+     - rows supply_current and powerdown_current, whose benches compare the gates' RST and READY with the co-simulated sequencer's
+   * - Enabled with its first trial, the replica's gm line was still coming down from VDD, and ff_hot tuned to 119.5 kHz and ff_cold to 130.8 kHz
+     - serious
+     - The tuner is enabled on the first counted edge, eight cycles before the first trial, and ib6 has the transconductors' slew boost (the design notes, section 5.8)
+     - own row auto_cutoff at every corner; the sequencer bench's edge checks of TUNE
+   * - The wake-up with AUTO high moved VCM by 14.29 mV at ff_cold and 12.76 mV at ff_hot, from the tuner's charge and from banks that woke up at code 0
+     - serious
+     - The tuner's string centre, reset and CMFB reference reach VCM through about 280 kOhm with 5 pF at the centre, and the sequencer's code rests at 8 (the design notes, section 5.9): 2.18 to 8.27 mV
+     - own row auto_vcm_wakeup (10 mV, as vcm_wakeup) at every corner and crossing
+   * - With the routed gates the supply deck at reltol 1e-5 took 34 minutes at tt, and alone the gates lost counts at the default tolerance
+     - moderate
+     - The supply and power-down benches take the macro with the co-simulated sequencer and the routed gates alone at reltol 1e-4, added, and fail when the gates' RST and READY differ from the RTL's (the design notes, sections 5.6 and 5.7)
+     - rows supply_current and powerdown_current
+   * - With the routed gates clocked in power-down, the power-down current at ff_hot is 1.58 uA against the 1 uA design target, inside the 5 uA limit
+     - minor
+     - None; the flip-flops stay clocked in power-down, as before, and the limit holds with 3.4 uA to spare
+     - row powerdown_current at ff_hot
+   * - The replica tracks the filter node within 0.33 % at tt, ff_cold and ff_hot, but 0.96 % and 2.11 % low at ss_cold and ss_hot, where the codes are lowest and the extracted bank's edge and bottom-plate capacitance, which the schematic replica lacks, weighs most
+     - minor
+     - None until the tuner is drawn; the tuned cutoff holds its rows at both corners (97.9 and 103.2 kHz)
+     - the tuner bench's tracking figure at every corner, own rows auto_cutoff and tuner_cutoff
+   * - The replica's wiring is an estimate, 2.16 pF a side of ideal capacitance inside ``thesk_tune``, which LVS of a drawn tuner would reject
+     - minor
+     - None in this step; it goes when the tuner is drawn
+     - the tuner bench's tracking figure
+

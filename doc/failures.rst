@@ -218,3 +218,61 @@ The first GDS of the second integrator held an empty top cell, because its scrip
 ------------------------------------------------------
 
 A crossings run on commit 741d39c, stopped before its end, gave -74.79 dB for ``stopband`` at ss_cold, against a limit of -75 dB, and ``signoff sim`` of the ``ac`` bench at ss_cold on commit e7a8088 gave the same; with ``--schematic`` it gives -80.13 dB. The response is highest at 10 MHz, where it still falls, so it is no flat floor but the filter's roll-off, lifted by about 5 dB. Copies of the bench's deck with capacitors of the extraction removed found the cause: without the capacitors between inputs and outputs it stayed at -74.75 dB, without the 230 fF between the two source nodes of the four transconductors it fell to -77.87 dB, and without every capacitor on those source nodes to -80.01 dB, the schematic's figure. The shared procedures ordered the tracks of every channel and the spines of a block by net name, so ``src_n`` and ``src_p`` ran side by side wherever both ran, and that capacitance bridges the degeneration at high frequency. A block script may now rank nets, and the integrators give the two source nodes the first and the last track of every channel and the outermost spines. The ``ac`` bench then gives -76.67 dB at ss_cold, -78.45 dB at ss_hot and -78.82 dB at tt (commit 6207e67, and the same in the CI run of commit 2814220).
+
+5 Failures met building the automatic tuning
+============================================
+
+5.1 Sequencer placement over full
+---------------------------------
+
+With the successive approximation added, the synthesised sequencer grew from 465 um2 to 1295 um2, half of it the 26 flip-flops, and the flow's global placement stopped with ``GPL-0301 Utilization 100.459 % exceeds 100%`` in ``signoff sim`` of the ``sequencer_flow`` bench. The die grew from 60 um to 80 um square and the core from 40 um to 60 um square, and the flow then routes with no violation.
+
+5.2 Derate measured on a path from an input port
+------------------------------------------------
+
+The worst setup path of the new sequencer starts at FAST, whose input delay of half a period is not scaled by the on-chip-variation derate, so the derate measured over the whole path read 0.013 % against the 5 % set in the SDC. The bench now measures it on the worst setup and hold paths launched by a register, and reads 5.000 % (4.99989 % at the slow corner, the rest being the derated slews' effect on the next arcs); the slacks are still those of the worst paths of all.
+
+5.3 Testbench waits one edge late
+---------------------------------
+
+The sequencer testbench waited for N edges with a loop over ``@(posedge clk)``, which overshot by one edge when the wait began on an edge, so its case of PD asserted one cycle before the terminal count asserted it in the last cycle. The waits now count edges from a mark (``wait (edges - mark >= N)``), and every case asserts PD where its name says.
+
+5.4 Model output limit too soft at ff_hot
+-----------------------------------------
+
+The first output limit of the model was fitted through the transistors' outputs for 0.6 V and 1.2 V differential DC inputs. At ff_hot the transistors bend early and softly, the fit gave a knee sharpness of 2.23, and the model's output for the 0.2 V full-scale input sat 3.4 % below the transistors', which would move the model's gain. The knee point moved to 0.5 V and the sharpness is held at 4 or more, so the model now sits 0.08 % from the transistors at 0.2 V and at most 47 mV from them at 0.7 V (DC sweeps of the filter at the five corners, not kept).
+
+5.5 Flow skipped its floorplan under a parallel make
+----------------------------------------------------
+
+``make -j4`` stopped in the stock flow with ``No rule to make target .../2_1_floorplan.sdc``, because the flow's own make inherited the parallel job server and raced its floorplan step. The flow is now called with ``-j1``, and ``make all -j4`` builds the routed gates in 64 s.
+
+5.6 Supply decks half an hour long with the routed gates
+--------------------------------------------------------
+
+With the gates of the flow's routed netlist (137 cells, among them 26 flip-flops and 12 clock-delay buffers for hold) in place of the synthesised ones, the supply deck at reltol 1e-5 took 34 minutes at tt in ``signoff sim`` (102.41 uA), where the earlier deck took about 7, and a copy cut to 30 us still took 17 minutes; the power-down deck took 13.5 minutes. The CI budget has no room for either. The supply and power-down benches now take the current in two runs on the same stimulus: the macro with the co-simulated sequencer on the bench's supply at the default tolerance, and the routed gates with their kit buffers alone, loaded by the core's control inputs. At tt the sum is 102.4 uA (101.5 uA and 0.90 uA) in 6.4 minutes, the same as the single deck at reltol 1e-5.
+
+5.7 Routed gates lose counts at the default tolerance
+-----------------------------------------------------
+
+Alone, without the analog core beside them, the routed gates still lost counts at ngspice's default tolerance: in a 60 us run at tt READY never rose. At reltol 1e-4 a 25 us run gave RST's fall at 6.752 us and READY's rise at 22.752 us, the same as at 1e-5, in a quarter of the time, so the gates' run uses reltol 1e-4. The bench compares the gates' RST and READY with the co-simulated sequencer's in the macro's run and fails on any difference, so a lost count cannot pass unseen.
+
+5.8 Tuner enabled with its first trial
+--------------------------------------
+
+With the tuner enabled on the first trial's first edge, the replica's gm line took about 1.5 us to come down from VDD on a plain sink, the first trial integrated on a replica at a fraction of its Gm and always cleared the top bit, and the tuner bench tuned ff_hot to 119.5 kHz and ff_cold to 130.8 kHz. The sequencer now enables the tuner on the first counted edge, eight cycles before the first trial, and ib6 has the slew boost of the transconductors' lines: 100.3 kHz at ff_hot and 98.15 kHz at ff_cold in the tune bench.
+
+5.9 VCM moved by the wake-up with AUTO high
+-------------------------------------------
+
+The tuner's string centre, its replica's reset switches and its CMFB reference sat on VCM. Alone, with VCM behind 10 kOhm, the tuner moved VCM by up to 11.5 mV at turn-on and 7.5 mV at turn-off at ff_hot (tuner bench), and the tune bench's wake-up gave 14.29 mV at ff_cold and 11.22 mV at ss_hot. Three attempts followed, each a ``signoff sim`` of the tuner bench at ff_hot: the string's centre reached VCM through 93 kOhm with 5 pF at the centre (5.29 mV at turn-on, 7.90 mV at turn-off); the replica's reset and CMFB reference moved to the same centre (4.31 and 1.49 mV); and the resistor grew to about 280 kOhm (1.99 and 0.43 mV). The tune bench still gave 12.76 mV at ff_hot, 12.23 mV of it between the release and the tuner's enable: the banks follow the sequencer's code with AUTO high, which rested at 0, and the same deck with AUTO low, at code 6, gave 8.68 mV. The code now rests at 8, the first trial's value, and the tune bench gives 2.18 to 8.27 mV at the five corners (ff_hot the worst).
+
+5.10 Comparator and reference of the tuner
+------------------------------------------
+
+The first comparator shared one clocked tail between its two input pairs, and 5 mV of common-mode error moved its threshold by 6.6 mV; separate tails for the pairs bring that to at most 0.08 mV per mV. Switched tails discharged during reset and the comparator never decided, so the tails are always on while the tuner is enabled. Without clamps on the pair outputs, the pairs' channels kicked the references to 0.867 and 0.658 V against 0.738 and 0.463 V at DC; clamps of W/L 1/1 hold them. Minimum-length logic in the comparator leaked 0.84 uA with the tuner off at ff_hot, and L = 0.5 um brings the off current to a few nA. The reset switch's I R left the replica node about 5 % into its ramp at ss_cold, and a W = 10 um NMOS across the node brings that to 0.1 %. With k = 24/19 the decisions aimed 3.4 to 6.6 % above CLK/20, because each reset pulls the string's taps in by about 9 % and they recover over about 1 us, so the replica integrates a reference 2 % below the one it is compared with; k = 23/19 gives 97.9 to 103.2 kHz. A string at the line's full 2.5 uA settled its taps faster but moved VCM by 21.4 mV at turn-on at ff_hot, so it carries a quarter. Each figure is from scratch decks of the tuner alone at tt unless a corner is named.
+
+5.11 Tuner's bias lines 1 % low
+-------------------------------
+
+The first enable switches under the sinks of ib6 and ib7 (W/L 8/0.5) degenerated the sinks, and the bias bench read ib6 at 2.495 uA against 2.52 uA on ib0 at tt and 3.701 against 3.749 uA at ff_hot. At W/L 16/0.5 ib6 reads 2.507 uA at tt and 3.725 uA at ff_hot, 0.5 % low, which moves the replica's Gm by about a third of that.
