@@ -22,6 +22,11 @@ foreach row [dict keys $values] {
 }
 set corners [lsearch -all -inline -not $corners "*sample*"]
 
+# The typical corner at other clocks judges the tuned cutoff alone, so it
+# stands apart from the crossings.
+set clocks  [lsearch -all -inline $corners "*_clk*"]
+set corners [lsearch -all -inline -not $corners "*_clk*"]
+
 # ----------------------------------------------------------------------------
 # Mismatch samples
 # ----------------------------------------------------------------------------
@@ -95,9 +100,7 @@ file.
 Each corner below is run with the \`\`tone\`\`, \`\`ac\`\`, \`\`cmfb\`\`,
 \`\`startup\`\` and \`\`tune\`\` benches. Names give the process, the supply and
 the temperature, and \`\`lowrc\`\` or \`\`highrc\`\` marks passives opposite to
-the process. The two corners ending in \`\`clk1v8\`\` and \`\`clk2v2\`\` are the
-typical corner with CLK at 1.8 and 2.2 MHz, where the tuned cutoff must
-follow the clock (row auto_cutoff holds it within 10 % of CLK/20). Where a bench prints several values at a corner, the worst against
+the process. Where a bench prints several values at a corner, the worst against
 the row's bounds is shown. A value in bold misses its row.
 
 "
@@ -150,6 +153,47 @@ if {[llength $stretch_missed]} {
     append text \n[bullets $stretch_missed \
         "The crossings miss these stretch rows, which gate nothing and are listed in signoff/pending:"]
 }
+
+# ----------------------------------------------------------------------------
+# Tuned cutoff at other clocks
+# ----------------------------------------------------------------------------
+if {[llength $clocks] != 2} {
+    error "the run holds [llength $clocks] corners at other clocks, not 2"
+}
+append text "
+1.1 Tuned cutoff at other clocks
+--------------------------------
+
+The typical corner is run again with CLK at 1.8 and 2.2 MHz, where the
+tuned cutoff must follow the clock: row auto_cutoff holds it within 10 % of
+CLK/20. Only that row and the tuned cutoff are shown, because the wake-up's
+time and every other row are specified at the 2 MHz clock.
+
+"
+set rows {}
+set clock_missed {}
+foreach corner $clocks {
+    if {![dict exists $values auto_cutoff $corner]} {
+        error "no auto_cutoff at $corner"
+    }
+    set value [lindex [dict get $values auto_cutoff $corner] 0]
+    set cell [format %.4g $value]
+    if {[figures::misses $bounds auto_cutoff $value]} {
+        set cell "**$cell**"
+        lappend clock_missed "auto_cutoff at $corner: [format %.4g $value] %"
+    }
+    set log [figures::slurp [file join $run spec tune $corner command.log]]
+    foreach name {clock_mhz fc_khz tuned_code} {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> found($name)]} {
+            error "no $name in the tune bench's log at $corner"
+        }
+    }
+    lappend rows [list $corner $found(clock_mhz) $found(tuned_code) $found(fc_khz) $cell]
+}
+append text [figures::rst_table {corner "CLK (MHz)" code "cutoff (kHz)" "auto_cutoff (%)"} $rows]
+append text \n[bullets $clock_missed \
+    "The tuned cutoff misses its row at these clocks, each listed in signoff/pending:" \
+    "The tuned cutoff follows the clock within its row at both clocks."]
 
 append text "
 2 Mismatch

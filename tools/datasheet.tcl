@@ -420,10 +420,13 @@ limit of 5 mV. \`make crossings\` (run outside CI, finished at %s) ran the ac an
 with 30 mismatch samples each at tt, as below." [at offset tt] [string trim $crossing_time]] "" \
 [figures::markdown_table [lindex $mismatch 0] [lrange $mismatch 1 end]]
 put "The same run took the tone, ac, cmfb, startup and tune benches to $count crossings of
-process, supply, temperature and passives, two of them the typical corner with CLK at 1.8 and
-2.2 MHz, where the tuned cutoff must follow the clock. The table below gives the worst value of
-each row over them." "" \
+process, supply, temperature and passives. The table below gives the worst value of each row
+over them." "" \
 [figures::markdown_table {Row Limit Worst Crossing} $crossing_table]
+set clock_rows [datasheet::rst_rows $crossing_text "1.1 Tuned cutoff at other clocks"]
+put "At the typical corner with CLK at 1.8 and 2.2 MHz the tuned cutoff follows the clock, as
+below (row auto_cutoff, within 10 % of CLK/20)." "" \
+[figures::markdown_table [lindex $clock_rows 0] [lrange $clock_rows 1 end]]
 
 # ----------------------------------------------------------------------------
 # Noise
