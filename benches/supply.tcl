@@ -4,5 +4,5 @@
 
 source [file join [file dirname [info script]] testbench.tcl]
 
-# PD released at 1 us; READY rises near 23 us, before the last 5 us
-tb::supply_current [tb::env SIGNOFF_DIR] idd_ua 30 5 {pwl(0 {vdd} 1u {vdd} 1.005u 0)} 1
+# PD released, RST freed and READY raised by the sequencer
+tb::supply_current [tb::env SIGNOFF_DIR] idd_ua 1

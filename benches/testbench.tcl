@@ -511,39 +511,60 @@ proc tb::wake_phase {times outputs readys release end settle band vdd} {
 # ----------------------------------------------------------------------------
 # Supply currents
 # ----------------------------------------------------------------------------
-# The routed sequencer's flip-flops lose counts at the default tolerance, and
-# with the analog core beside them at reltol 1e-5 a run takes over half an
-# hour, so the current is taken in two runs on the same stimulus: the macro
-# with the co-simulated sequencer off its supply, then the routed gates with
-# their kit buffers alone at reltol 1e-4, loaded by the core's control
-# inputs. FIGURE is the sum, in uA, averaged over the last WINDOW us of STOP
-# us. The gates' RST and READY must end where the co-simulated sequencer's do
-# and, with EVENTS, switch with them, so a lost count fails the bench.
-proc tb::supply_current {dir figure stop window pd events} {
+# The routed sequencer's flip-flops lose counts at the default tolerance and
+# at reltol 1e-4, and with the analog core beside them at reltol 1e-5 a run
+# takes over half an hour. The current is therefore taken in two runs: the
+# macro with the co-simulated sequencer off its supply, averaged over the
+# last 5 us of 30 us (10 us in power-down), and the routed gates with their
+# kit buffers alone at reltol 1e-5, loaded by the core's control inputs,
+# averaged over three periods of CLK at 2 MHz. The gates count through the
+# wake-up on a 20 MHz clock before CLK drops to 2 MHz, so that they reach
+# READY's state in a tenth of the time, and running they must switch RST
+# and READY on the 12th and 44th edges after PD's release, so a lost count
+# fails the bench. In power-down they must hold RST high and READY low.
+# FIGURE is the sum, in uA.
+proc tb::supply_current {dir figure running} {
     variable root
-    set from [expr {$stop - $window}]u
+    if {$running} {
+        set pd {pwl(0 {vdd} 1u {vdd} 1.005u 0)}
+        set stop 30
+    } else {
+        set pd {{vdd}}
+        set stop 10
+    }
     set deck "* macro current with the sequencer off its supply
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
 [levels $root][sequencer $root]
 [fixture -pd $pd -rst sequencer -sequencer vddio]
-.save i(vdd) v(rst) v(ready)
-.control
-tran 50n ${stop}u
-meas tran average avg i(vdd) from=$from to=${stop}u
-[edge_measures $stop $events].endc
-.end
-"
+[current_control $stop [expr {$stop - 5}]u 0]"
     set macro [ngspice [write [file join $dir macro.sp] $deck]]
 
+    # 20 MHz until 2.8 us, then 2 MHz; PD released between fast edges, and
+    # the current averaged from the second slow period on
+    set release 0.0875e-6
+    set rises {}
+    for {set edge 0} {$edge < 56} {incr edge} {
+        lappend rises [expr {($edge + 0.5) * 50e-9}] 25e-9
+    }
+    set gates_stop 5e-6
+    for {set time 3.05e-6} {$time < $gates_stop} {set time [expr {$time + 500e-9}]} {
+        lappend rises $time 250e-9
+    }
+    set points {0 0}
+    foreach {rise half} $rises {
+        lappend points [format %.4e $rise] 0 [format %.4e [expr {$rise + 3e-9}]] {{vdd}} \
+            [format %.4e [expr {$rise + $half}]] {{vdd}} [format %.4e [expr {$rise + $half + 3e-9}]] 0
+    }
+    set gates_pd [expr {$running ? "pwl(0 {vdd} $release {vdd} [expr {$release + 5e-9}] 0)" : {{vdd}}}]
     set deck "* routed sequencer gates and their buffers alone
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
 [sequencer_gates $root]
 [supplies]
-vclk     clk_src 0 pulse(0 {vdd} [clock_pulse 2e6])
+vclk     clk_src 0 pwl([join $points { }])
 rclk     clk_src clk 1k
-vpd      pd_src  0 $pd
+vpd      pd_src  0 $gates_pd
 rpd      pd_src  pd_in 1k
 vauto    auto_src 0 0
 xbuf_aut auto_src 0 0 vddio vddio auto sky130_fd_sc_hd__buf_1
@@ -557,23 +578,26 @@ xtrst    trst  0 0 vddio vddio trst_load  sky130_fd_sc_hd__inv_2
 xtclk    tclk  0 0 vddio vddio tclk_load  sky130_fd_sc_hd__buf_1
 [join [lmap bit {0 1 2 3} {format "xcode%s   0 code%s 0 0 0 vddio vddio code%s_load sky130_fd_sc_hd__mux2_1" $bit $bit $bit}] \n]
 cready   ready 0 20f
-.options reltol=1e-4
-.save i(vdd) v(rst) v(ready)
-.control
-tran 50n ${stop}u
-meas tran average avg i(vdd) from=$from to=${stop}u
-[edge_measures $stop $events].endc
-.end
-"
+.options reltol=1e-5
+[current_control [expr {$gates_stop * 1e6}] 3.5u $running]"
     set gates [ngspice [write [file join $dir gates.sp] $deck]]
 
-    set names {rst_end ready_end}
-    if {$events} {lappend names rst_fall ready_rise}
-    foreach name $names {
-        set at_macro [value $macro $name]
-        set at_gates [value $gates $name]
-        if {abs($at_macro - $at_gates) > ($name in {rst_end ready_end} ? 0.2 : 20e-9)} {
-            error "the routed gates give $name = $at_gates, the co-simulated sequencer $at_macro"
+    # levels at the end, and the switching edges while running
+    set high [expr {0.5 * [env SIGNOFF_VDD]}]
+    foreach {name log wanted} [list rst_end $macro [expr {!$running}] ready_end $macro $running \
+            rst_end $gates [expr {!$running}] ready_end $gates $running] {
+        if {([value $log $name] > $high) != $wanted} {
+            error "$name is [value $log $name] V at the end of a run"
+        }
+    }
+    if {$running} {
+        set after [lmap {rise half} $rises {expr {$rise > $release ? $rise : [continue]}}]
+        foreach {name edge} {rst_fall 12 ready_rise 44} {
+            set expected [lindex $after [expr {$edge - 1}]]
+            set time [value $gates $name]
+            if {$time < $expected || $time > $expected + 20e-9} {
+                error "the routed gates give $name at $time s, not on edge $edge at $expected s"
+            }
         }
     }
     set macro_ua [expr {-1e6 * [value $macro average]}]
@@ -581,6 +605,18 @@ meas tran average avg i(vdd) from=$from to=${stop}u
     puts [format "macro_ua = %.4g" $macro_ua]
     puts [format "gates_ua = %.4g" $gates_ua]
     puts [format "%s = %.4g" $figure [expr {$macro_ua + $gates_ua}]]
+}
+
+# Transient to STOP us, the supply current averaged from FROM, and RST and
+# READY
+proc tb::current_control {stop from events} {
+    return ".save i(vdd) v(rst) v(ready)
+.control
+tran 50n ${stop}u
+meas tran average avg i(vdd) from=$from to=${stop}u
+[edge_measures $stop $events].endc
+.end
+"
 }
 
 # RST and READY at the end and, where the sequence runs, when they switch

@@ -288,13 +288,13 @@ The plan of the automatic tuning against CLK was reviewed by reading it against 
      - serious
      - The tuner's string centre, reset and CMFB reference reach VCM through about 280 kOhm with 5 pF at the centre, and the sequencer's code rests at 8 (the design notes, section 5.9): 2.18 to 8.27 mV
      - own row auto_vcm_wakeup (10 mV, as vcm_wakeup) at every corner and crossing
-   * - With the routed gates the supply deck at reltol 1e-5 took 34 minutes at tt, and alone the gates lost counts at the default tolerance
+   * - With the routed gates the supply deck at reltol 1e-5 took 34 minutes at tt, and alone the gates lost counts at the default tolerance and at reltol 1e-4
      - moderate
-     - The supply and power-down benches take the macro with the co-simulated sequencer and the routed gates alone at reltol 1e-4, added, and fail when the gates' RST and READY differ from the RTL's (the design notes, sections 5.6 and 5.7)
+     - The supply and power-down benches take the macro with the co-simulated sequencer and the routed gates alone at reltol 1e-5, added; the gates count the wake-up on a 20 MHz clock, and the bench fails unless they switch RST and READY on their edges (the design notes, sections 5.6 and 5.7)
      - rows supply_current and powerdown_current
-   * - With the routed gates clocked in power-down, the power-down current at ff_hot is 1.58 uA against the 1 uA design target, inside the 5 uA limit
+   * - With the routed gates clocked in power-down, the power-down current at ff_hot is 1.48 uA against the 1 uA design target, inside the 5 uA limit
      - minor
-     - None; the flip-flops stay clocked in power-down, as before, and the limit holds with 3.4 uA to spare
+     - None; the flip-flops stay clocked in power-down, as before, and the limit holds with 3.5 uA to spare
      - row powerdown_current at ff_hot
    * - The replica tracks the filter node within 0.33 % at tt, ff_cold and ff_hot, but 0.96 % and 2.11 % low at ss_cold and ss_hot, where the codes are lowest and the extracted bank's edge and bottom-plate capacitance, which the schematic replica lacks, weighs most
      - minor

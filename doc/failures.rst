@@ -250,12 +250,12 @@ The first output limit of the model was fitted through the transistors' outputs 
 5.6 Supply decks half an hour long with the routed gates
 --------------------------------------------------------
 
-With the gates of the flow's routed netlist (137 cells, among them 26 flip-flops and 12 clock-delay buffers for hold) in place of the synthesised ones, the supply deck at reltol 1e-5 took 34 minutes at tt in ``signoff sim`` (102.41 uA), where the earlier deck took about 7, and a copy cut to 30 us still took 17 minutes; the power-down deck took 13.5 minutes. The CI budget has no room for either. The supply and power-down benches now take the current in two runs on the same stimulus: the macro with the co-simulated sequencer on the bench's supply at the default tolerance, and the routed gates with their kit buffers alone, loaded by the core's control inputs. At tt the sum is 102.4 uA (101.5 uA and 0.90 uA) in 6.4 minutes, the same as the single deck at reltol 1e-5.
+With the gates of the flow's routed netlist (137 cells, among them 26 flip-flops and 12 clock-delay buffers for hold) in place of the synthesised ones, the supply deck at reltol 1e-5 took 34 minutes at tt in ``signoff sim`` (102.41 uA), where the earlier deck took about 7, and a copy cut to 30 us still took 17 minutes; the power-down deck took 13.5 minutes. The CI budget has no room for either. The supply and power-down benches now take the current in two runs: the macro with the co-simulated sequencer off its supply at the default tolerance, and the routed gates with their kit buffers alone at reltol 1e-5, loaded by the core's control inputs. The gates count through the wake-up on a 20 MHz clock and are then clocked at 2 MHz, and their current is averaged over three periods of the 2 MHz clock. At tt the sum is 102.4 uA (101.5 uA and 0.94 uA), the same as the single deck at reltol 1e-5, and the power-down current at ff_hot is 1.48 uA (0.04 uA and 1.44 uA).
 
-5.7 Routed gates lose counts at the default tolerance
------------------------------------------------------
+5.7 Routed gates lose counts at looser tolerances
+-------------------------------------------------
 
-Alone, without the analog core beside them, the routed gates still lost counts at ngspice's default tolerance: in a 60 us run at tt READY never rose. At reltol 1e-4 a 25 us run gave RST's fall at 6.752 us and READY's rise at 22.752 us, the same as at 1e-5, in a quarter of the time, so the gates' run uses reltol 1e-4. The bench compares the gates' RST and READY with the co-simulated sequencer's in the macro's run and fails on any difference, so a lost count cannot pass unseen.
+Alone, without the analog core beside them, the routed gates still lost counts: in a 60 us run at tt at ngspice's default tolerance READY never rose, and in 30 us runs at reltol 1e-4 READY rose at 24.25 us, at 24.75 us with the gear method, and never with a 1 fF shunt on every node, against 22.75 us at reltol 1e-5 and in the co-simulated RTL. A 25 us run at reltol 1e-4 had counted right, so that tolerance is not safe either. The gates' run therefore uses reltol 1e-5, and the bench fails unless RST falls on the 12th and READY rises on the 44th clock edge after PD's release, so a lost count cannot pass unseen.
 
 5.8 Tuner enabled with its first trial
 --------------------------------------

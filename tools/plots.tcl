@@ -348,6 +348,22 @@ plot \$harmonics using 1:($floor):(0):(\$2 - $floor) with vectors nohead linewid
     return $text
 }
 
+# Preamble and multiplot set-up of a wake-up plot, with PD's release marked
+proc plots::wake_head {png title run} {
+    variable pd_release
+    variable wake_span
+    set release [expr {$pd_release * 1e6}]
+    set span [expr {$wake_span * 1e6}]
+    return "[preamble $png $title $run]unset title
+set multiplot title [quote $title]
+set xrange \[0:$span\]
+set lmargin 10
+set rmargin 3
+set arrow 1 from $release, graph 0 to $release, graph 1 nohead dashtype 2 linecolor rgb '#808080'
+
+"
+}
+
 proc plots::wakeup {run_folder png run} {
     variable pd_release
     variable wake_span
@@ -366,18 +382,8 @@ proc plots::wakeup {run_folder png run} {
     }
     set text [block wakeup $lines]
     set release [expr {$pd_release * 1e6}]
-    set span [expr {$wake_span * 1e6}]
-
-    set title "Wake-up at tt, 200 mV differential input"
-    append text [preamble $png $title $run]
-    append text "unset title
-set multiplot title [quote $title]
-set xrange \[0:$span\]
-set lmargin 10
-set rmargin 3
-set arrow 1 from $release, graph 0 to $release, graph 1 nohead dashtype 2 linecolor rgb '#808080'
-
-set tmargin 3
+    append text [wake_head $png "Wake-up at tt, 200 mV differential input" $run]
+    append text "set tmargin 3
 set bmargin 0
 set size 1, 0.58
 set origin 0, 0.38
@@ -436,19 +442,8 @@ proc plots::tuning {run_folder png run} {
         lappend lines [list [expr {$time * 1e6}] [expr {$output * 1e3}] {*}$traces $code]
     }
     set text [block tuning $lines]
-    set release [expr {$pd_release * 1e6}]
-    set span [expr {$wake_span * 1e6}]
-
-    set title "Wake-up with AUTO high at tt, 200 mV differential input"
-    append text [preamble $png $title $run]
-    append text "unset title
-set multiplot title [quote $title]
-set xrange \[0:$span\]
-set lmargin 10
-set rmargin 3
-set arrow 1 from $release, graph 0 to $release, graph 1 nohead dashtype 2 linecolor rgb '#808080'
-
-set tmargin 3
+    append text [wake_head $png "Wake-up with AUTO high at tt, 200 mV differential input" $run]
+    append text "set tmargin 3
 set bmargin 0
 set size 1, 0.32
 set origin 0, 0.64
