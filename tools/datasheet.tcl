@@ -423,6 +423,17 @@ put "The same run took the tone, ac, cmfb, startup and tune benches to $count cr
 process, supply, temperature and passives. The table below gives the worst value of each row
 over them." "" \
 [figures::markdown_table {Row Limit Worst Crossing} $crossing_table]
+set crossing_rows [datasheet::rst_rows $crossing_text "1 Crossings"]
+set column [lsearch -exact [lindex $crossing_rows 0] auto_cutoff]
+if {$column < 0} {
+    error "the crossings report has no auto_cutoff column"
+}
+set tuned_rows {}
+foreach line [lrange $crossing_rows 1 end] {
+    lappend tuned_rows [list [lindex $line 0] [lindex $line $column]]
+}
+put "The tuned cutoff against CLK/20, in %, at every crossing is below (row auto_cutoff, within
+10 %)." "" [figures::markdown_table {Crossing {auto_cutoff (%)}} $tuned_rows]
 set clock_rows [datasheet::rst_rows $crossing_text "1.1 Tuned cutoff at other clocks"]
 put "At the typical corner with CLK at 1.8 and 2.2 MHz the tuned cutoff follows the clock, as
 below (row auto_cutoff, within 10 % of CLK/20)." "" \
