@@ -363,8 +363,8 @@ foreach corner $datasheet::corners {
     lappend tune_rows $row
 }
 set samples {}
-foreach folder [glob -nocomplain -directory [file join $spec tuner] tt_sample_*] {
-    set path [file join $folder command.log]
+foreach sample [glob -nocomplain -directory [file join $spec tuner] tt_sample_*] {
+    set path [file join $sample command.log]
     lappend samples [datasheet::figure [datasheet::printed $path] tuned_fc_khz $path]
 }
 if {[llength $samples] < 2} {
