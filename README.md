@@ -50,7 +50,7 @@ The analog core is drawn as three blocks, each by its own short Magic script in 
 
 Each transconductor is a pfet_01v8_lvt pair in weak inversion (W 120 um, L 6 um) with its well at VDD, split PMOS tails of 5 uA at 0.13 V saturation voltage, and seven 15.6 kOhm res_high_po units (W 1.41 um) between the sources. The NMOS loads are cascoded, and each side has a fixed finger and a finger driven from the CMFB on a shared source resistor, which gives the integrating cell 27.5 Mohm per side at tt (row gm_output_resistance in section 2). A load-line boost charges the load gate line from VDD at wake-up and turns off 0.13 V short of the line's final value (scratch steady-state runs, design notes section 2.13). The damping cell gm3 is the same cell at 7/5 of the unit count, so the cells set Q at 0.71; the drawn filter's Q is in section 2.
 
-The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. In power-down the CMFB's tail nodes are clamped, the pair sources to VSS and the nodes between the stacked tail devices to VDD, so they rest at one level however long the part was down. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies, and 5 pF of MIM decoupling on VCM in each reset cell spreads the CMFB tails' turn-on step. In power-down two NMOS switches on PD also hold the outputs at VCM, because the weak switches barely conduct near 0.6 V and the supply ramp would leave the nodes high. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 8.76 mV at wake-up at the five corners (section 2) and by 9.19 mV at the worst crossing.
+The CMFB is a differential-difference amplifier whose sense pairs compare (OUTP + OUTN)/2 with VCM and drive diode loads degenerated like the loads they copy. The bias is a beta multiplier on the same res_high_po, so each Gm tracks the resistor. Its start-up senses the loop continuously, so it restarts after a supply dip with PD low. In power-down the CMFB's tail nodes are clamped, the pair sources to VSS and the nodes between the stacked tail devices to VDD, so they rest at one level however long the part was down. The reset switch shorts the outputs together and ties them to VCM through weak lvt switches with charge dummies, and 5 pF of MIM decoupling on VCM in each reset cell spreads the CMFB tails' turn-on step. In power-down two NMOS switches on PD also hold the outputs at VCM, because the weak switches barely conduct near 0.6 V and the supply ramp would leave the nodes high. The CMFB holds the common mode during RST, so the tails' current does not leave through the VCM pin, which moves by at most 8.52 mV at wake-up at the five corners (section 2) and by 8.94 mV at the worst crossing.
 
 The tuner `thesk_tune` (hand-written SPICE) is a replica of V1: a unit `thesk_gm` on the bias cell's lines ib6 and ib7, its own CMFB and reset cell, and a bank (`thesk_tunebank`) with the node's switched units whose fixed part stands for V1's other loads less half a 1 pF step, so that the successive approximation rounds. One res_high_po string gives the replica's input reference Vref (193 mV at tt) and the comparator's reference, 23/19 of it, so that Vref cancels from the decision. The string's centre, the replica's reset and its CMFB reference reach VCM through about 280 kOhm with 5 pF at the centre, so that the tuner's turn-on and turn-off charge reaches the shared reference filtered. `thesk_comp` is a clocked comparator whose two input pairs compare the node's two sides with the reference's, on tails of their own, with clamped pair outputs that release an NMOS latch. The bias cell's lines ib6 and ib7 open at a switch under their sinks while the tuner is off, ib6 with the same slew boost as the transconductors' lines, and the tuner's supply current after its last trial is a few nA at every corner. With AUTO high the banks follow the sequencer's code through kit multiplexers in `thesk_core`, and the code rests at 8, the first trial's value, so that the banks wake up near their tuned value. The estimate of the replica's wiring (2.16 pF a side) is an ideal capacitor inside `thesk_tune` until the tuner is drawn.
 
@@ -194,7 +194,7 @@ make          # netlists, the d_cosim library, the model, the sequencer's gates,
 make check    # tcltest suite, signoff run on each configuration, then signoff/pending
 ```
 
-`make crossings` runs the crossings and mismatch runs outside CI (43 minutes on 8 cores in its run of 2026-12-25, which finished at 22:31 UTC) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the three layout PNGs.
+`make crossings` runs the crossings and mismatch runs outside CI (104 minutes on 8 cores, with other runs beside it, in its run that finished at 2026-12-26 06:12 UTC) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the three layout PNGs.
 
 `make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
 
