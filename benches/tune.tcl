@@ -4,9 +4,6 @@
 
 source [file join [file dirname [info script]] testbench.tcl]
 
-# PD is released at 1 us. The tuning ends about 17 us later and READY
-# follows 32 cycles after RST falls, near 34 us.
-set release 1e-6
 set stop    48e-6
 set settle  3e-6
 set band    0.01
@@ -22,6 +19,11 @@ if {[info exists ::env(SIGNOFF_CLK_MHZ)]} {
 }
 set target [expr {$clock / 20}]
 
+# PD falls 5 ns after the third rising CLK edge, so the synchroniser waits
+# its longest and READY comes as late as it can.
+set release [expr {2.5 / $clock + 5e-9}]
+set pd_end  [expr {$release + 5e-9}]
+
 # ----------------------------------------------------------------------------
 # Wake-up through the sequencer with AUTO high
 # ----------------------------------------------------------------------------
@@ -31,7 +33,7 @@ set deck "* wake-up with AUTO high, 200 mV differential DC input
 .include [tb::env SIGNOFF_NETLIST]
 [tb::levels $tb::root][tb::sequencer $tb::root]
 [tb::fixture -auto {{vdd}} -input {dc 0.2} -rst sequencer -clock $clock \
-    -pd "pwl(0 {vdd} 1u {vdd} 1.005u 0)"]
+    -pd "pwl(0 {vdd} $release {vdd} $pd_end 0)"]
 .save v(outp) v(outn) v(ready) v(rst) v(code0) v(code1) v(code2) v(code3)
 + v(trst) v(tclk) v(fast) v(vcm)
 .control
