@@ -97,6 +97,12 @@ proc tb::clock_pulse {frequency} {
     return [format "%gn 3n 3n %gn %gn" $half [expr {$half - 3}] $period]
 }
 
+# PD's release 5 ns after the third rising edge of a clock_pulse clock, so
+# that the synchroniser waits its longest
+proc tb::late_release {frequency} {
+    return [expr {2.5 / $frequency + 5e-9}]
+}
+
 # Core and bench-driver supplies, and the vcm pin behind 10 kOhm from vcm_src
 proc tb::supplies {{supply {{vdd}}} {io {{vdd}}}} {
     return "vdd      vdd     0 $supply

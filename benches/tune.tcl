@@ -4,7 +4,8 @@
 
 source [file join [file dirname [info script]] testbench.tcl]
 
-set stop    48e-6
+# READY rises near 23 us, and the record runs to the plotted 40 us.
+set stop    40e-6
 set settle  3e-6
 set band    0.01
 
@@ -19,9 +20,7 @@ if {[info exists ::env(SIGNOFF_CLK_MHZ)]} {
 }
 set target [expr {$clock / 20}]
 
-# PD falls 5 ns after the third rising CLK edge, so the synchroniser waits
-# its longest and READY comes as late as it can.
-set release [expr {2.5 / $clock + 5e-9}]
+set release [tb::late_release $clock]
 set pd_end  [expr {$release + 5e-9}]
 
 # ----------------------------------------------------------------------------
@@ -66,7 +65,7 @@ for {set bit 0} {$bit < $tb::code_bits} {incr bit} {
     }
 }
 
-# RST's fall after the release ends the tuning.
+# RST's fall after the release frees the integrators.
 set rst_fall ""
 foreach time $times level $trace(rst) {
     if {$time > $release + 1e-6 && $level < 0.5 * $vdd} {

@@ -25,16 +25,13 @@ module thesk_seq #(
 );
 
   localparam int TRIAL_CYCLES = INTEGRATE_CYCLES + 2;
-  localparam int TUNED_RST    = SETTLE_CYCLES + 4 * TRIAL_CYCLES;
-  localparam int LAST         = TUNED_RST + READY_CYCLES;
+  localparam int LAST         = RST_CYCLES + READY_CYCLES;
   localparam int WIDTH        = $clog2(LAST + 1);
   localparam int STEP_WIDTH   = $clog2(TRIAL_CYCLES + 1);
 
-  localparam logic [WIDTH-1:0] RST_END         = WIDTH'(RST_CYCLES - 1);
-  localparam logic [WIDTH-1:0] READY_END       = WIDTH'(RST_CYCLES + READY_CYCLES - 1);
-  localparam logic [WIDTH-1:0] TUNE_START      = WIDTH'(SETTLE_CYCLES - 1);
-  localparam logic [WIDTH-1:0] TUNED_RST_END   = WIDTH'(TUNED_RST - 1);
-  localparam logic [WIDTH-1:0] TUNED_READY_END = WIDTH'(LAST - 1);
+  localparam logic [WIDTH-1:0] RST_END    = WIDTH'(RST_CYCLES - 1);
+  localparam logic [WIDTH-1:0] READY_END  = WIDTH'(LAST - 1);
+  localparam logic [WIDTH-1:0] TUNE_START = WIDTH'(SETTLE_CYCLES - 1);
 
   // The code rests at mid-range, the first trial's value, so that the banks
   // with AUTO high wake up near their tuned value.
@@ -48,8 +45,6 @@ module thesk_seq #(
   logic                  auto_mode;
   logic                  counting;
   logic [WIDTH-1:0]      count;
-  logic [WIDTH-1:0]      rst_end;
-  logic [WIDTH-1:0]      ready_end;
   logic [STEP_WIDTH-1:0] step;
   logic [3:0]            trial;
 
@@ -74,9 +69,7 @@ module thesk_seq #(
   // unsynchronised. That is safe because they hold their reset values until
   // sync[1] rises two edges later, so a recovery or removal miss on them
   // changes nothing.
-  assign counting  = sync[1] && !ready;
-  assign rst_end   = auto_mode ? TUNED_RST_END   : RST_END;
-  assign ready_end = auto_mode ? TUNED_READY_END : READY_END;
+  assign counting = sync[1] && !ready;
 
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
@@ -85,8 +78,8 @@ module thesk_seq #(
       ready <= 1'b0;
     end else if (counting) begin
       count <= count + 1'b1;
-      if (count == rst_end)   rst   <= 1'b0;
-      if (count == ready_end) ready <= 1'b1;
+      if (count == RST_END)   rst   <= 1'b0;
+      if (count == READY_END) ready <= 1'b1;
     end
 
   // --------------------------------------------------------------------------
@@ -94,6 +87,11 @@ module thesk_seq #(
   // --------------------------------------------------------------------------
   // trial is one-hot on the bit under trial, most significant first, and
   // step numbers the edges of that trial from 1.
+  //
+  // The trials run while the freed integrators settle, and the banks follow
+  // each trial's code, so the last unit switched in moves the nodes by at
+  // most a 1 pF share of their charge. The count stops at READY, so the
+  // last decision must come before READY_END (count 31 against 41).
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
       tune  <= 1'b0;

@@ -349,10 +349,9 @@ plot \$harmonics using 1:($floor):(0):(\$2 - $floor) with vectors nohead linewid
 }
 
 # Preamble and multiplot set-up of a wake-up plot, with PD's release marked
-proc plots::wake_head {png title run} {
-    variable pd_release
+proc plots::wake_head {png title run release} {
     variable wake_span
-    set release [expr {$pd_release * 1e6}]
+    set release [expr {$release * 1e6}]
     set span [expr {$wake_span * 1e6}]
     return "[preamble $png $title $run]unset title
 set multiplot title [quote $title]
@@ -382,7 +381,7 @@ proc plots::wakeup {run_folder png run} {
     }
     set text [block wakeup $lines]
     set release [expr {$pd_release * 1e6}]
-    append text [wake_head $png "Wake-up at tt, 200 mV differential input" $run]
+    append text [wake_head $png "Wake-up at tt, 200 mV differential input" $run $pd_release]
     append text "set tmargin 3
 set bmargin 0
 set size 1, 0.58
@@ -413,7 +412,6 @@ unset multiplot
 # A wake-up with AUTO high: the output, then RST, READY and the tuner's
 # controls as stacked logic traces, and the code on CODE[3:0]
 proc plots::tuning {run_folder png run} {
-    variable pd_release
     variable wake_span
     set path [file join $run_folder tune tt tune.txt]
     set rows [table $path 11]
@@ -442,7 +440,8 @@ proc plots::tuning {run_folder png run} {
         lappend lines [list [expr {$time * 1e6}] [expr {$output * 1e3}] {*}$traces $code]
     }
     set text [block tuning $lines]
-    append text [wake_head $png "Wake-up with AUTO high at tt, 200 mV differential input" $run]
+    append text [wake_head $png "Wake-up with AUTO high at tt, 200 mV differential input" $run \
+        [tb::late_release 2e6]]
     append text "set tmargin 3
 set bmargin 0
 set size 1, 0.32

@@ -18,8 +18,7 @@ module thesk_seq_tb;
   localparam int  ENABLE_EDGE      = SYNC_STAGES + 1;
   localparam logic [3:0] IDLE_CODE = 4'b1000;
   localparam int  TUNE_EDGE        = SYNC_STAGES + SETTLE_CYCLES;
-  localparam int  TUNED_RST_EDGE   = TUNE_EDGE + BITS * TRIAL_CYCLES;
-  localparam int  TUNED_READY_EDGE = TUNED_RST_EDGE + READY_CYCLES;
+  localparam int  TUNED_EDGE       = TUNE_EDGE + BITS * TRIAL_CYCLES;
   localparam int  HOLD_EDGES       = 100;
 
   // CLK at 2 MHz
@@ -172,20 +171,20 @@ module thesk_seq_tb;
       endcase
     end
 
-    tuning = edge_number >= TUNE_EDGE && edge_number < TUNED_RST_EDGE;
+    tuning = edge_number >= TUNE_EDGE && edge_number < TUNED_EDGE;
     trial  = tuning ? (edge_number - TUNE_EDGE) / TRIAL_CYCLES : 0;
     step   = tuning ? (edge_number - TUNE_EDGE) % TRIAL_CYCLES + 1 : 0;
     upper  = 4'b1111 << (BITS - trial);
 
     case (output_index)
-      RST_OUT:   return {3'b0, edge_number < TUNED_RST_EDGE};
-      READY_OUT: return {3'b0, edge_number >= TUNED_READY_EDGE};
-      TUNE_OUT:  return {3'b0, edge_number >= ENABLE_EDGE && edge_number < TUNED_RST_EDGE};
+      RST_OUT:   return {3'b0, edge_number < RST_EDGE};
+      READY_OUT: return {3'b0, edge_number >= READY_EDGE};
+      TUNE_OUT:  return {3'b0, edge_number >= ENABLE_EDGE && edge_number < TUNED_EDGE};
       TRST_OUT:  return {3'b0, !(tuning && step >= 2)};
       TCLK_OUT:  return {3'b0, tuning && step == TRIAL_CYCLES};
       default: begin
         if (edge_number < TUNE_EDGE)       return IDLE_CODE;
-        if (edge_number >= TUNED_RST_EDGE) return pattern;
+        if (edge_number >= TUNED_EDGE)     return pattern;
         return (pattern & upper) | (4'b1000 >> trial);
       end
     endcase
@@ -311,7 +310,7 @@ module thesk_seq_tb;
   task automatic expect_wakeup(input bit tuned, input logic [3:0] pattern,
                                input string after);
     int last_edge;
-    last_edge = (tuned ? TUNED_READY_EDGE : READY_EDGE) + HOLD_EDGES;
+    last_edge = READY_EDGE + HOLD_EDGES;
     wait (edges - mark >= last_edge);
     #1;
     compare_traces(tuned, pattern, last_edge, after);
@@ -501,11 +500,11 @@ module thesk_seq_tb;
     power_down(2);
     expect_wakeup(1'b1, answers, "with AUTO high");
     report("tuned_wakeup",
-           $sformatf("RST on edge %0d, READY on edge %0d, TUNE%s, TRST%s, TCLK%s",
-                     TUNED_RST_EDGE, TUNED_READY_EDGE,
-                     expected_trace(TUNE_OUT, 1'b1, answers, TUNED_READY_EDGE),
-                     expected_trace(TRST_OUT, 1'b1, answers, TUNED_READY_EDGE),
-                     expected_trace(TCLK_OUT, 1'b1, answers, TUNED_READY_EDGE)));
+           $sformatf("RST on edge %0d, code final on edge %0d, READY on edge %0d, TUNE%s, TRST%s, TCLK%s",
+                     RST_EDGE, TUNED_EDGE, READY_EDGE,
+                     expected_trace(TUNE_OUT, 1'b1, answers, READY_EDGE),
+                     expected_trace(TRST_OUT, 1'b1, answers, READY_EDGE),
+                     expected_trace(TCLK_OUT, 1'b1, answers, READY_EDGE)));
 
     // Every answer pattern
     codes_seen = 0;
@@ -526,7 +525,7 @@ module thesk_seq_tb;
     // checked edge by edge up to its own abort.
     runs = 0;
     for (int phase = 0; phase < 2; phase++) begin
-      for (int abort_edge = TUNE_EDGE; abort_edge < TUNED_RST_EDGE; abort_edge++) begin
+      for (int abort_edge = TUNE_EDGE; abort_edge < TUNED_EDGE; abort_edge++) begin
         answers = 4'(runs * 7);
         power_down(2);
         wait (edges - mark >= abort_edge);
@@ -549,7 +548,7 @@ module thesk_seq_tb;
     expect_wakeup(1'b1, answers, "after the last abort");
     report("pd_during_tuning",
            $sformatf("%0d aborts in cycles %0d to %0d cleared every register at once, then a full tuning",
-                     runs, TUNE_EDGE, TUNED_RST_EDGE - 1));
+                     runs, TUNE_EDGE, TUNED_EDGE - 1));
 
     // Stopped clock during a trial
     // Stopped low in the second trial, the tuning goes on from the same edge
@@ -585,9 +584,9 @@ module thesk_seq_tb;
     power_down(2);
     run_to_edge(SYNC_STAGES + 3);
     auto = 1'b0;
-    run_to_edge(TUNED_READY_EDGE + 2);
+    run_to_edge(READY_EDGE + 2);
     auto = 1'b1;
-    run_to_edge(TUNED_READY_EDGE + 5);
+    run_to_edge(READY_EDGE + 5);
     auto = 1'b0;
     expect_wakeup(1'b1, answers, "with AUTO dropped after the synchroniser and toggled with READY high");
     report("auto_read_at_release",
