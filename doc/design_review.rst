@@ -278,7 +278,7 @@ The plan of the automatic tuning against CLK was reviewed by reading it against 
      - the bias bench's ib6 and ib7, own row tune_current at every corner
    * - The macro's LVS reference and the supply decks' gates would be the synthesised sequencer, not the routed one
      - serious
-     - ``make gates`` runs the stock flow to its final netlist, whose 137 cells include the clock-tree, port and hold buffers, and the supply and power-down benches simulate those gates; the macro's LVS comes with the drawn macro
+     - ``make gates`` runs the stock flow to its final netlist, whose cells include the clock-tree, port and hold buffers, and the supply and power-down benches simulate those gates; the macro's LVS comes with the drawn macro
      - rows supply_current and powerdown_current, whose benches compare the gates' RST and READY with the co-simulated sequencer's
    * - Enabled with its first trial, the replica's gm line was still coming down from VDD, and ff_hot tuned to 119.5 kHz and ff_cold to 130.8 kHz
      - serious
@@ -304,4 +304,8 @@ The plan of the automatic tuning against CLK was reviewed by reading it against 
      - minor
      - None in this step; it goes when the tuner is drawn
      - the tuner bench's tracking figure
+   * - With AUTO high READY rose on edge 66, 33.0 us after release, against 25 us
+     - serious
+     - The trials run while the integrators settle, and READY keeps edge 44 (the design notes, section 5.12)
+     - own row auto_wakeup at every corner
 

@@ -276,3 +276,8 @@ The first comparator shared one clocked tail between its two input pairs, and 5 
 -------------------------------
 
 The first enable switches under the sinks of ib6 and ib7 (W/L 8/0.5) degenerated the sinks, and the bias bench read ib6 at 2.495 uA against 2.52 uA on ib0 at tt and 3.701 against 3.749 uA at ff_hot. At W/L 16/0.5 ib6 reads 2.507 uA at tt and 3.725 uA at ff_hot, 0.5 % low, which moves the replica's Gm by about a third of that.
+
+5.12 Wake-up with AUTO high beyond 25 us
+----------------------------------------
+
+With AUTO high the sequencer held RST until the last trial decision on the 34th CLK edge and then counted the same 32 cycles as with AUTO low, so READY rose on the 66th edge. The tune bench released PD half a period before a rising edge and its own row allowed 35 us, so the specification's 25 us was never applied to it. With PD released 5 ns after a rising edge and the row held to 25 us, ``signoff sim`` of the tune bench gave 33.0 us at tt (commit 0b455c1). Even a READY on the first sample inside 1 % would have come near 28 us, because the filter needs about 11 us after RST falls. The replica has a reset and a common-mode loop of its own, so nothing in the tuning needs the filter held. RST now falls on the 12th edge in both modes, the trials run while the integrators settle with the banks following each trial's code, and READY keeps the 44th edge. ``signoff sim`` of the tune bench at the five corners, on the working tree of commit 3b2d578 with the record still 48 us long, gave READY at 22.0 us everywhere, the output within 1 % of final from 14.64 to 18.82 us after the release (ss_hot the latest, read from each run's record), the same codes and cutoffs as before, and a VCM step of at most 8.26 mV.

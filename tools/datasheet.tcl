@@ -276,28 +276,34 @@ put "## 2 Pins" "" "The macro has the pins below." "" \
     {CLK input {CMOS, 2 MHz} {runs from PD release until READY}}
     {TRIM[3:0] input {CMOS, static} {code found at test (nominal 6), set before PD is released}}
     {AUTO input {CMOS, static} {read as PD's release passes the synchroniser}}
-    {READY output CMOS {rises on the 44th CLK edge after PD falls, the 66th with AUTO high}}
-    {CODE[3:0] output CMOS {the banks' code: TRIM with AUTO low, the tuned code from RST's fall with AUTO high}}
+    {READY output CMOS {rises on the 44th CLK edge after PD falls, with AUTO low or high}}
+    {CODE[3:0] output CMOS {the banks' code: TRIM with AUTO low, the tuned code from the 34th CLK edge with AUTO high}}
 }]
 put "## 3 Wake-up timing" "" \
 "PD asserts RST and clears READY and the count at once, with or without a clock. Its release
 passes a two-stage synchroniser, after which the sequencer holds RST for 10 cycles while the
 bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles
-later. With AUTO high the tuner is enabled on the first counted edge, four trials of six
-cycles follow eight cycles of settling, and RST falls with the last decision. The events below
-are counted in rising CLK edges after PD falls." "" \
+later. With AUTO high the tuner is enabled on the first counted edge, and four trials of six
+cycles follow eight cycles of settling. They run while the integrators settle, so RST and
+READY keep their edges, and the banks follow each trial's code until the last decision, ten
+cycles before READY. The events below are counted in rising CLK edges after PD falls." "" \
 [figures::markdown_table {Event {CLK edge, AUTO low} {Time at 2 MHz} {CLK edge, AUTO high} {Time at 2 MHz}} {
     {{PD falls} - 0 - 0}
     {{release leaves the synchroniser} 2 {0.5 to 1.0 us} 2 {0.5 to 1.0 us}}
     {{tuner enabled} - - 3 {1.0 to 1.5 us}}
     {{first trial starts} - - 10 {4.5 to 5.0 us}}
-    {{RST falls, code final} 12 {5.5 to 6.0 us} 34 {16.5 to 17.0 us}}
-    {{READY rises} 44 {21.5 to 22.0 us} 66 {32.5 to 33.0 us}}
+    {{RST falls} 12 {5.5 to 6.0 us} 12 {5.5 to 6.0 us}}
+    {{last decision, code final, tuner off} - - 34 {16.5 to 17.0 us}}
+    {{READY rises} 44 {21.5 to 22.0 us} 44 {21.5 to 22.0 us}}
     {{PD rises} - {RST high and READY low at once} - {tuning aborted, code back to 8}}
 }]
 put [format "The wakeup bench measured %.2f us from PD release to READY at worst over the corners, with the
 output inside 1 %% of its final value from READY on (row wakeup_settled_at_ready, %.0f late
-samples). Figures 4 and 5 in section 13 show one wake-up with AUTO low and one with AUTO high." [worst wakeup] [worst wakeup_settled_at_ready]] ""
+samples). With AUTO high and PD released 5 ns after a rising CLK edge, the tune bench measured
+%.2f us at worst (row auto_wakeup), again with the output inside 1 %% from READY on (row
+auto_settled_at_ready, %.0f late samples). Figures 4 and 5 in section 13 show one wake-up with
+AUTO low and one with AUTO high." [worst wakeup] [worst wakeup_settled_at_ready] \
+    [worst auto_wakeup] [worst auto_settled_at_ready]] ""
 
 # ----------------------------------------------------------------------------
 # Corner table
@@ -384,9 +390,9 @@ the reference. That sets the node's unity-gain frequency to CLK/20, and a succes
 approximation takes one trial a bit, most significant first. The tuned cutoff therefore
 follows CLK: it is CLK/20 within the spread below, and 100 kHz at the 2 MHz clock. CODE\[3:0\]
 shows the code found, so a channel can tune once and hold that code on TRIM\[3:0\] with AUTO
-low for the shorter wake-up. The tune bench wakes the filter with AUTO high and a 200 mV
-differential input through the co-simulated sequencer at each corner, then measures the
-filter in AC at the code found. The tracking column is the replica's unity-gain frequency
+low, which keeps the banks still during later wake-ups. The tune bench wakes the filter with
+AUTO high and a 200 mV differential input through the co-simulated sequencer at each corner,
+then measures the filter in AC at the code found. The tracking column is the replica's unity-gain frequency
 against the filter node's at that code, from the tuner bench, and the current is the tuner's
 after its last trial." "" \
 [figures::markdown_table {Corner Code {Cutoff (kHz)} {Against CLK/20 (%)} Q {READY (us)} {VCM step (mV)} {Tracking (%)} {Vref (mV)} {Tuner current (uA)}} $tune_rows] "" \
