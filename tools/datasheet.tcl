@@ -392,9 +392,9 @@ follows CLK: it is CLK/20 within the spread below, and 100 kHz at the 2 MHz cloc
 shows the code found, so a channel can tune once and hold that code on TRIM\[3:0\] with AUTO
 low, which keeps the banks still during later wake-ups. The tune bench wakes the filter with
 AUTO high and a 200 mV differential input through the co-simulated sequencer at each corner,
-then measures the filter in AC at the code found. The tracking column is the replica's unity-gain frequency
-against the filter node's at that code, from the tuner bench, and the current is the tuner's
-after its last trial." "" \
+then measures the filter in AC at the code found. The tracking column is the replica's
+unity-gain frequency against the filter node's at that code, from the tuner bench, and the
+current is the tuner's after its last trial." "" \
 [figures::markdown_table {Corner Code {Cutoff (kHz)} {Against CLK/20 (%)} Q {READY (us)} {VCM step (mV)} {Tracking (%)} {Vref (mV)} {Tuner current (uA)}} $tune_rows] "" \
 [format "Over %d fixed-seed mismatch samples at tt the tuner bench's cutoff at the tuned code is
 %.2f kHz mean with a sigma of %.2f kHz, so the mean plus and minus three sigma spans %.1f to
