@@ -17,7 +17,7 @@ The macro has the pins below.
 | READY      | output    | CMOS                                    | rises on the 44th CLK edge after PD falls, with AUTO low or high, falls with PD |
 | CODE[3:0]  | output    | CMOS                                    | the banks' code: TRIM with AUTO low, the tuned code from the 34th CLK edge with AUTO high |
 
-PD clears READY and closes the reset switches at once. After its release passes a two-stage synchroniser, the sequencer holds RST for 10 cycles while the bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles later, when the output is within 1 % for a 200 mV differential DC input. With AUTO high the sequencer enables the tuner on the first counted edge and runs four trials of six cycles after eight cycles of settling, while the integrators settle, so RST and READY keep their edges (READY 22 us after a release at 2 MHz) and the code is final on the 34th edge. The tuned cutoff is CLK/20. CODE[3:0] shows the code in use, so a channel can tune once at power-on and hold the code on TRIM[3:0] with AUTO low, which keeps the banks still during later wake-ups.
+PD clears READY and closes the reset switches at once. After its release passes a two-stage synchroniser, the sequencer holds RST for 10 cycles while the bias and the common-mode loops settle, then frees the integrators and raises READY 32 cycles later, when the output is within 1 % for a 200 mV differential DC input. With AUTO high the sequencer enables the tuner on the first counted edge and runs four trials of six cycles after eight cycles of settling, while the integrators settle, so RST and READY keep their edges (READY 21.5 to 22.0 us after the release at 2 MHz) and the code is final on the 34th edge. The tuned cutoff is CLK/20. CODE[3:0] shows the code in use, so a channel can tune once at power-on and hold the code on TRIM[3:0] with AUTO low, which keeps the banks still during later wake-ups.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the wake-up timing, the results at every corner, the mismatch and crossing runs, the largest noise contributors, the figure of merit and the model's agreement, with plots of the main curves.
 
@@ -167,7 +167,7 @@ Each configuration carries a planted layout fault, a patch that its faults check
 
 ## 5 Automatic tuning
 
-With AUTO high the sequencer tunes the banks' code at each wake-up. The tuner is enabled on the first counted edge, so that its bias lines and common-mode loop settle with the filter's, and after eight cycles it runs four trials of six cycles, most significant bit first. In each trial the replica node is reset for one cycle, integrates the reference for four, the comparator decides on the sixth edge, and the next edge keeps the bit if the replica was fast. Four periods of integration against 23/19 of the reference put the replica's unity-gain frequency at CLK/20, so the tuned cutoff follows CLK. The trials run while the integrators settle: RST falls on the 12th edge as with AUTO low, the banks follow each trial's code, so the units switched in on the 16th, 22nd and 28th edges move the integrator nodes by their share of its charge, and the last decision on the 34th edge leaves ten cycles before READY on the 44th. PD aborts a tuning at once, and a stopped clock leaves READY low. The code rests at 8, the first trial's value, while the part is powered down, so that the banks wake up near their tuned value.
+With AUTO high the sequencer tunes the banks' code at each wake-up. The tuner is enabled on the first counted edge, so that its bias lines and common-mode loop settle with the filter's, and after eight cycles it runs four trials of six cycles, most significant bit first. In each trial the replica node is reset for one cycle, integrates the reference for four, the comparator decides on the sixth edge, and the next edge keeps the bit if the replica was fast. Four periods of integration against 23/19 of the reference put the replica's unity-gain frequency at CLK/20, so the tuned cutoff follows CLK. The trials run while the integrators settle. RST falls on the 12th edge as with AUTO low, and the banks follow each trial's code, so each unit switched in on the 16th, 22nd or 28th edge moves the integrator nodes by its share of their charge. The last decision comes on the 34th edge, ten cycles before READY on the 44th. PD aborts a tuning at once, and a stopped clock leaves READY low. The code rests at 8, the first trial's value, while the part is powered down, so that the banks wake up near their tuned value.
 
 The `tune` bench wakes the filter with AUTO high and a 200 mV differential input through the co-simulated sequencer, then measures it in AC at the code found. Its own rows hold the cutoff within 10 % of CLK/20 (auto_cutoff), Q in the q row's window (auto_q), READY within the specification's 25 us after a release 5 ns after a rising CLK edge (auto_wakeup), with no output sample outside 1 % of final from READY on (auto_settled_at_ready), the VCM step within the 10 mV of vcm_wakeup (auto_vcm_wakeup), and the tuner's supply current after its last trial within 1 uA (tune_current), taken from a run of the tuner on a supply of its own. The `tuner` bench clocks the tuner alone as the sequencer does and prints the code where its decision flips, the replica's unity-gain frequency against the filter node's at that code, and the filter's cutoff there (tuner_cutoff), with 30 fixed-seed mismatch samples at tt whose mean plus and minus three sigma must lie within 90 to 110 kHz (tuner_cutoff_mismatch). The planted fault `tests/faults/tune_comparator_swapped.patch` swaps the comparator's node inputs, so every trial clears its bit, the code ends at 0 and auto_cutoff fails. Section 6 of the datasheet gives the figures per corner, and `make crossings` runs the tune bench at every crossing and at CLK 1.8 and 2.2 MHz.
 
@@ -183,7 +183,7 @@ The planted fault `tests/faults/damping_unit_count.patch` builds the damping cel
 
 The sequencer goes through the stock OpenROAD flow for sky130hd with the configuration in `flow/` (a 60 um square core, a 2 MHz clock, PD and AUTO with no timed path, FAST arriving half a period after the clock, and a 5 % on-chip-variation derate in the SDC). The flow repairs the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners together, and the `sequencer_flow` bench then times the final database with its extracted parasitics, one corner at a time. The bench measures the derate by timing the worst paths launched by a register again without it. Its figures are in section 2 and in section 11 of the datasheet.
 
-The flow is the one installed at `$FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys, OpenROAD and KLayout, and it runs in the bench's own folder. `make` runs the same flow to its final routed netlist, whose 137 cells include the clock-tree, port and hold buffers, and converts it into a subcircuit of kit cells (`tools/gates_spice.tcl`, pins mapped by name from each cell's `.subckt` line). The tone, wake-up, start-up and tune benches keep the co-simulated sequencer. The supply and power-down benches count the routed gates: below reltol 1e-5 the kit's flip-flops lose counts, and with the analog core beside them at that tolerance a run took over half an hour, so each bench takes the macro with the co-simulated sequencer off its supply, then the routed gates behind the same kit buffers (`spice/thesk_seq_gates_io.spice`) alone at reltol 1e-5, loaded by the core's control inputs, and adds the two currents. The gates count through the wake-up on a 20 MHz clock and their current is averaged over three periods at 2 MHz. They must switch RST and READY on the 12th and 44th edges after PD's release, so a lost count fails the bench (design notes, sections 5.6 and 5.7).
+The flow is the one installed at `$FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys, OpenROAD and KLayout, and it runs in the bench's own folder. `make` runs the same flow to its final routed netlist, whose 122 cells include the clock-tree, port and hold buffers, and converts it into a subcircuit of kit cells (`tools/gates_spice.tcl`, pins mapped by name from each cell's `.subckt` line). The tone, wake-up, start-up and tune benches keep the co-simulated sequencer. The supply and power-down benches count the routed gates: below reltol 1e-5 the kit's flip-flops lose counts, and with the analog core beside them at that tolerance a run took over half an hour, so each bench takes the macro with the co-simulated sequencer off its supply, then the routed gates behind the same kit buffers (`spice/thesk_seq_gates_io.spice`) alone at reltol 1e-5, loaded by the core's control inputs, and adds the two currents. The gates count through the wake-up on a 20 MHz clock and their current is averaged over three periods at 2 MHz. They must switch RST and READY on the 12th and 44th edges after PD's release, so a lost count fails the bench (design notes, sections 5.6 and 5.7).
 
 ## 8 Building and checking
 
