@@ -126,7 +126,7 @@ at that corner, and a value in bold misses its limit.
 Statistical rows: offset at tt is the sigma of 30 samples; tuner_cutoff_mismatch at tt is the 3sigma of 30 samples.
 <!-- end of results table -->
 
-The model rows compare `model/thesk.va` with the transistor filter at each corner (section 6), and the sequencer rows come from its RTL benches and its flow (section 7), which signoff labels `configured`. The filter benches (`tone`, `ac`, `noise`, `startup`, `wakeup`, `tune`, `tuner`, `model`, `offset`, `supply`, `powerdown`, `cmfb`) simulate the three drawn blocks, `thesk_integ_a`, `thesk_integ_b` and `thesk_bias`, extracted by Magic with their capacitances, and the tuner from its schematic. The run's netlist column reads `schematic` for every row, although the cells file of each of these benches holds the three extracted blocks. The offset row is the sigma of 30 fixed-seed mismatch samples, and so is the tuned cutoff's row tuner_cutoff_mismatch (mean plus and minus three sigma); the `gmcell` bench measures one schematic transconductor on the extracted bias. Against the design targets that sit inside the limits, these figures of that run fall short: the CMFB phase margin at ff_cold (54.2 deg against 60 deg), the damping cell's output resistance (19.7 Mohm per side at tt in the gmcell bench, against 20 Mohm), Q, which reads 0.756 to 0.772 at the five corners, 7 to 9 % above the Butterworth 0.707 and inside the q row's 15 % window, and the power-down current at ff_hot (1.48 uA against 1 uA, with the routed flip-flops clocked in power-down). The ff_hot gain error (-0.097 dB) sits just inside its 0.1 dB target. The crossings of supply, temperature and opposite passives, the typical corner at CLK 1.8 and 2.2 MHz, and 30 mismatch samples of the tone and AC benches, are run outside CI by `make crossings`, and its generator writes them into `doc/crossings.rst`. In its run that finished at 2026-12-26 06:12 UTC, on the same drawn blocks with the tuner from its schematic, every crossing meets every binding and own row, among them auto_cutoff (-2.24 to +5.89 % of CLK/20) and auto_vcm_wakeup (at most 8.71 mV); at the typical corner the tuned cutoff follows CLK at 1.8 and 2.2 MHz (-2.34 % and +1.82 %), and the stretch THD row misses -55 dBc at the same four hot or low-supply crossings as before (worst -51.61 dBc at ss transistors with low passives, 1.62 V and -40 C). That run took 104 minutes on 8 cores, with other runs beside it.
+The model rows compare `model/thesk.va` with the transistor filter at each corner (section 6), and the sequencer rows come from its RTL benches and its flow (section 7), which signoff labels `configured`. The filter benches (`tone`, `ac`, `noise`, `startup`, `wakeup`, `tune`, `tuner`, `model`, `offset`, `supply`, `powerdown`, `cmfb`) simulate the three drawn blocks, `thesk_integ_a`, `thesk_integ_b` and `thesk_bias`, extracted by Magic with their capacitances, and the tuner from its schematic. The run's netlist column reads `schematic` for every row, although the cells file of each of these benches holds the three extracted blocks. The offset row is the sigma of 30 fixed-seed mismatch samples, and so is the tuned cutoff's row tuner_cutoff_mismatch (mean plus and minus three sigma); the `gmcell` bench measures one schematic transconductor on the extracted bias. Against the design targets that sit inside the limits, these figures of that run fall short: the CMFB phase margin at ff_cold (54.2 deg against 60 deg), the damping cell's output resistance (19.7 Mohm per side at tt in the gmcell bench, against 20 Mohm), Q, which reads 0.756 to 0.772 at the five corners, 7 to 9 % above the Butterworth 0.707 and inside the q row's 15 % window, and the power-down current at ff_hot (1.48 uA against 1 uA, with the routed flip-flops clocked in power-down). The ff_hot gain error (-0.097 dB) sits just inside its 0.1 dB target. The crossings of supply, temperature and opposite passives, the typical corner at CLK 1.8 and 2.2 MHz, and 30 mismatch samples of the tone and AC benches, are run outside CI by `make crossings`, and its generator writes them into `doc/crossings.rst`. In its run that finished at 2026-12-27 00:31 UTC, on the same drawn blocks with the tuner from its schematic, every crossing meets every binding and own row, among them auto_wakeup (READY 22.0 us after the release at every crossing, with no late sample), auto_cutoff (-2.24 to +5.89 % of CLK/20) and auto_vcm_wakeup (at most 8.70 mV); at the typical corner the tuned cutoff follows CLK at 1.8 and 2.2 MHz (-2.34 % and +1.82 %), and the stretch THD row misses -55 dBc at four hot or low-supply crossings (worst -51.61 dBc at ss transistors with low passives, 1.62 V and -40 C). That run took 152 minutes on 8 cores with no other run beside it.
 
 ## 3 Noise split
 
@@ -194,7 +194,7 @@ make          # netlists, the d_cosim library, the model, the sequencer's gates,
 make check    # tcltest suite, signoff run on each configuration, then signoff/pending
 ```
 
-`make crossings` runs the crossings and mismatch runs outside CI (104 minutes on 8 cores, with other runs beside it, in its run that finished at 2026-12-26 06:12 UTC) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the three layout PNGs.
+`make crossings` runs the crossings and mismatch runs outside CI (152 minutes on 8 cores with no other run beside it, in its run that finished at 2026-12-27 00:31 UTC) and rewrites `doc/crossings.rst`, and `make layout-picture` redraws the three layout PNGs.
 
 `make datasheet RUN_NAME='...'` rewrites `doc/datasheet.md` with `tools/datasheet.tcl`, and `make plots RUN_NAME='...'` redraws its plots (`doc/plot_*.png`) with `tools/plots.tcl`, both from the run folder RUN_FOLDER, by default `build/signoff/thesk` of the last `signoff run`. RUN_NAME is printed under every plot, so it must name the run that made the folder. The plots need gnuplot (Debian package gnuplot-nox), which CI does not install.
 
